@@ -1,0 +1,34 @@
+* hold: flip-around sample and hold with two capacitors used in turn
+* ports: vint vcm (sampling reference) vcm_g (buffer reference) vlo vout ib,
+*        switch enables with complements, vdd vss
+* one capacitor drives vout while the other samples vint; pre makes the buffer follow vlo
+.subckt hold vint vcm vcm_g vlo vout ib sat sat_b sab sab_b sbt sbt_b sbb sbb_b
++ fa fa_b fb fb_b pre pre_b vdd vss
+xamp hin g vout ib vdd vss amp2
+
+* buffer input: vcm_g in use, vlo while preset
+xinv hin vcm_g pre_b pre vdd vss tg
+xinl hin vlo pre pre_b vdd vss tg
+xpre g vout pre pre_b vdd vss tg
+
+* capacitor a; bottom plate on the virtual-ground side, which stays near vcm
+xcha ua wa cap_cmim w=36.5u l=36.5u      ; 2 pF: kT/C 45 uV, droop 0.05 lsb per pA in 100 us
+xsat ua vint sat sat_b vdd vss tg
+xsab wa vcm sab sab_b vdd vss tg
+xfat ua vout fa fa_b vdd vss tg wn=2u wp=4u
+xfab wa g fa fa_b vdd vss tg
+
+* capacitor b
+xchb ub wb cap_cmim w=36.5u l=36.5u
+xsbt ub vint sbt sbt_b vdd vss tg
+xsbb wb vcm sbb sbb_b vdd vss tg
+xfbt ub vout fb fb_b vdd vss tg wn=2u wp=4u
+xfbb wb g fb fb_b vdd vss tg
+
+* wire load estimate
+cw_ua ua vss 3f
+cw_ub ub vss 3f
+cw_wa wa vss 10f
+cw_wb wb vss 10f
+cw_g g vss 10f
+.ends hold

@@ -1,0 +1,21 @@
+* integrator: charge-summing amplifier with Cy, which is also dumped between a and b
+* ports: s (summing node) a b (generator nodes) vint vcm ib, switch enables with complements, vdd vss
+.subckt integrator s a b vint vcm ib i i_b d d_b ir ir_b vdd vss
+xamp vcm s vint ib vdd vss amp2
+
+* cy: top plate on the vint side, the plate that moves when cy leaves the feedback
+xcy y1 y2 cap_cmim w=73u l=73u          ; 8 pF: lsb = q_r / cy, beta 0.2 with c1..c4 in t4
+
+* cy in feedback, dumped, or integrator at unity
+xi1 y1 vint i i_b vdd vss tg
+xi2 y2 s i i_b vdd vss tg
+xd1 y1 a d d_b vdd vss tg wn=2u wp=4u     ; up to 8 pC each way in z
+xd2 y2 b d d_b vdd vss tg wn=2u wp=4u
+xir vint s ir ir_b vdd vss tg
+
+* wire load estimate
+cw_y1 y1 vss 5f
+cw_y2 y2 vss 37f
+cw_s s vss 10f
+cw_vint vint vss 10f
+.ends integrator

@@ -1,0 +1,87 @@
+* maecid: 10-bit charge-domain DAC, vout = 0.5 V + code x vref/1024
+* ports: vref vout clk rst_n load code9..code0 busy vdd vddl vss
+.subckt maecid vref vout clk rst_n load code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ busy vdd vddl vss
+
+* sequencer: compiled SystemVerilog under d_cosim; 1.5 ns stands for its clock-to-output
+abr_in [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 load rst_n clk]
++ [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dload drst dclk] bridge_in
+aseq [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dload drst dclk]
++ [dbusy dpre dfb dfa dsbb dsbt dsab dsat dir dd di dsr dsd dsu dch dt df4 df3 df2 df1 dn4 dn3 dn2 dn1 dhb dha] sequencer
+abr_out [dbusy dpre dfb dfa dsbb dsbt dsab dsat dir dd di dsr dsd dsu dch dt df4 df3 df2 df1 dn4 dn3 dn2 dn1 dhb dha]
++ [busy_a pre_a fb_a fa_a sbb_a sbt_a sab_a sat_a ir_a d_a i_a sr_a sd_a su_a ch_a t_a f4_a f3_a f2_a f1_a n4_a n3_a n2_a n1_a hb_a ha_a] bridge_out
+.model bridge_in adc_bridge in_low={0.35*vddl} in_high={0.65*vddl}
+.model bridge_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/maecid_seq.vvp"] delay=1.5n
+
+* kit buffers after the bridges
+xbuf_busy busy busy_a vddl vss sg13g2_buf_1
+xbuf_ha c_ha ha_a vddl vss sg13g2_buf_1
+xbuf_hb c_hb hb_a vddl vss sg13g2_buf_1
+xbuf_n1 c_n1 n1_a vddl vss sg13g2_buf_1
+xbuf_n2 c_n2 n2_a vddl vss sg13g2_buf_1
+xbuf_n3 c_n3 n3_a vddl vss sg13g2_buf_1
+xbuf_n4 c_n4 n4_a vddl vss sg13g2_buf_1
+xbuf_f1 c_f1 f1_a vddl vss sg13g2_buf_1
+xbuf_f2 c_f2 f2_a vddl vss sg13g2_buf_1
+xbuf_f3 c_f3 f3_a vddl vss sg13g2_buf_1
+xbuf_f4 c_f4 f4_a vddl vss sg13g2_buf_1
+xbuf_t c_t t_a vddl vss sg13g2_buf_1
+xbuf_ch c_ch ch_a vddl vss sg13g2_buf_1
+xbuf_su c_su su_a vddl vss sg13g2_buf_1
+xbuf_sd c_sd sd_a vddl vss sg13g2_buf_1
+xbuf_sr c_sr sr_a vddl vss sg13g2_buf_1
+xbuf_i c_i i_a vddl vss sg13g2_buf_1
+xbuf_d c_d d_a vddl vss sg13g2_buf_1
+xbuf_ir c_ir ir_a vddl vss sg13g2_buf_1
+xbuf_sat c_sat sat_a vddl vss sg13g2_buf_1
+xbuf_sab c_sab sab_a vddl vss sg13g2_buf_1
+xbuf_sbt c_sbt sbt_a vddl vss sg13g2_buf_1
+xbuf_sbb c_sbb sbb_a vddl vss sg13g2_buf_1
+xbuf_fa c_fa fa_a vddl vss sg13g2_buf_1
+xbuf_fb c_fb fb_a vddl vss sg13g2_buf_1
+xbuf_pre c_pre pre_a vddl vss sg13g2_buf_1
+
+* blanking window and logic-supply monitor
+xblank clk vddl en force vdd vss blanking
+
+* switch drivers; pre is forced closed while vddl is not valid
+xdrv_ha c_ha en vss ha ha_b vddl vdd vss driver
+xdrv_hb c_hb en vss hb hb_b vddl vdd vss driver
+xdrv_n1 c_n1 en vss n1 n1_b vddl vdd vss driver
+xdrv_n2 c_n2 en vss n2 n2_b vddl vdd vss driver
+xdrv_n3 c_n3 en vss n3 n3_b vddl vdd vss driver
+xdrv_n4 c_n4 en vss n4 n4_b vddl vdd vss driver
+xdrv_f1 c_f1 en vss f1 f1_b vddl vdd vss driver
+xdrv_f2 c_f2 en vss f2 f2_b vddl vdd vss driver
+xdrv_f3 c_f3 en vss f3 f3_b vddl vdd vss driver
+xdrv_f4 c_f4 en vss f4 f4_b vddl vdd vss driver
+xdrv_t c_t en vss t t_b vddl vdd vss driver
+xdrv_ch c_ch en vss ch ch_b vddl vdd vss driver
+xdrv_su c_su en vss su su_b vddl vdd vss driver
+xdrv_sd c_sd en vss sd sd_b vddl vdd vss driver
+xdrv_sr c_sr en vss sr sr_b vddl vdd vss driver
+xdrv_i c_i en vss i i_b vddl vdd vss driver
+xdrv_d c_d en vss d d_b vddl vdd vss driver
+xdrv_ir c_ir en vss ir ir_b vddl vdd vss driver
+xdrv_sat c_sat en vss sat sat_b vddl vdd vss driver
+xdrv_sab c_sab en vss sab sab_b vddl vdd vss driver
+xdrv_sbt c_sbt en vss sbt sbt_b vddl vdd vss driver
+xdrv_sbb c_sbb en vss sbb sbb_b vddl vdd vss driver
+xdrv_fa c_fa en vss fa fa_b vddl vdd vss driver
+xdrv_fb c_fb en vss fb fb_b vddl vdd vss driver
+xdrv_pre c_pre en force pre pre_b vddl vdd vss driver
+
+* references and bias
+xladder vref vcm vcm_g vs_hi vs_lo vlo vss ladder
+xbias ib1 ib2 ibi ibh vdd vss bias
+
+* analog core
+xcore a b o1 o2 s vcm_g vs_hi vs_lo ib1 ib2
++ ha ha_b hb hb_b n1 n1_b n2 n2_b n3 n3_b n4 n4_b f1 f1_b f2 f2_b f3 f3_b f4 f4_b t t_b ch ch_b su su_b sd sd_b sr sr_b
++ vdd vss ucg_core
+xint s a b vint vcm ibi i i_b d d_b ir ir_b vdd vss integrator
+xhold vint vcm vcm_g vlo vout ibh
++ sat sat_b sab sab_b sbt sbt_b sbb sbb_b fa fa_b fb fb_b pre pre_b
++ vdd vss hold
+.ends maecid

@@ -1,0 +1,65 @@
+* ucg_core: unit-charge generator, OTA1 and OTA2 holding the two ends of Cx, C1..C4 and their switches
+* ports: a b (virtual grounds) o1 o2 (OTA outputs) s (summing node) vcm_g vs_hi vs_lo (ladder taps)
+*        ib1 ib2 (bias), switch enables with complements, vdd vss
+.subckt ucg_core a b o1 o2 s vcm_g vs_hi vs_lo ib1 ib2
++ ha ha_b hb hb_b n1 n1_b n2 n2_b n3 n3_b n4 n4_b f1 f1_b f2 f2_b f3 f3_b f4 f4_b
++ t t_b ch ch_b su su_b sd sd_b sr sr_b vdd vss
+
+* amplifiers
+xota1 p1 a o1 ib1 vdd vss ota_fc
+xota2 p2 b o2 ib2 vdd vss ota_fc
+
+* input steps: su moves a up and b down by vs/2, sd the reverse
+xsu1 p1 vs_hi su su_b vdd vss tg
+xsr1 p1 vcm_g sr sr_b vdd vss tg
+xsd1 p1 vs_lo sd sd_b vdd vss tg
+xsu2 p2 vs_lo su su_b vdd vss tg
+xsr2 p2 vcm_g sr sr_b vdd vss tg
+xsd2 p2 vs_hi sd sd_b vdd vss tg
+
+* cx as two anti-parallel halves so that a and b carry equal plate parasitics
+xcx1 a b cap_cmim w=25.8u l=25.8u   ; 1 pF, (cx + cp/2) vs sets the unit
+xcx2 b a cap_cmim w=25.8u l=25.8u
+
+* storage capacitors, top plate (plus) on the far side, which moves
+xc1 f1 n1 cap_cmim w=73u l=73u       ; 8 pF: chain swing 2q/c <= 0.5 V at 128 units
+xc2 f2 n2 cap_cmim w=73u l=73u
+xc3 f3 n3 cap_cmim w=73u l=73u
+xc4 f4 n4 cap_cmim w=73u l=73u
+
+* loop-hold: the OTA follows its own input
+xha a o1 ha ha_b vdd vss tg wn=2u wp=4u    ; carries the Cy dump in Z and the transfer charge
+xhb b o2 hb hb_b vdd vss tg wn=2u wp=4u
+
+* a side: near plate to a, far plate to o1 (receiver, chain end) or to s (transfer)
+xn1 n1 a n1 n1_b vdd vss tg
+xn2 n2 a n2 n2_b vdd vss tg
+xf1 f1 o1 f1 f1_b vdd vss tg
+xf2 f2 o1 f2 f2_b vdd vss tg
+xt1 f1 s t t_b vdd vss tg
+xt2 f2 s t t_b vdd vss tg
+xch1 f1 n2 ch ch_b vdd vss tg
+
+* b side: near plate to b or to s (transfer), far plate to o2
+xn3 n3 b n3 n3_b vdd vss tg
+xn4 n4 b n4 n4_b vdd vss tg
+xf3 f3 o2 f3 f3_b vdd vss tg
+xf4 f4 o2 f4 f4_b vdd vss tg
+xt3 n3 s t t_b vdd vss tg
+xt4 n4 s t t_b vdd vss tg
+xch2 f3 n4 ch ch_b vdd vss tg
+
+* wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
+cw_n1 n1 vss 37f
+cw_n2 n2 vss 37f
+cw_n3 n3 vss 37f
+cw_n4 n4 vss 37f
+cw_f1 f1 vss 3f
+cw_f2 f2 vss 3f
+cw_f3 f3 vss 3f
+cw_f4 f4 vss 3f
+cw_a a vss 10f
+cw_b b vss 10f
+cw_o1 o1 vss 5f
+cw_o2 o2 vss 5f
+.ends ucg_core
