@@ -15,8 +15,8 @@ rclk clk_s clk 50
 vctl ctl_s 0 pulse(0 {vddl} 151.5n 0.3n 0.3n 99.7n 200n)
 rctl ctl_s ctl 50
 
-xblank clk vddl en force vdd vss blanking
-xdrv ctl en vss sw swb vddl vdd vss driver
+xblank clk vddl en force valid vdd vss blanking
+xdrv ctl en force vdd sw swb vddl vdd vss driver
 xl1 l1 vss sw swb vdd vss tg
 xl2 l2 vss sw swb vdd vss tg
 xl3 l3 vss sw swb vdd vss tg

@@ -1,7 +1,7 @@
 * blanking: switch window and logic-supply monitor for every driver
-* ports: clk (vddl logic) vddl en (vdd: switches may close) force (vdd: vddl not valid) vdd vss
+* ports: clk (vddl logic) vddl en (vdd: switches may close) force (vdd: vddl not valid) valid vdd vss
 * en falls at each rising clock edge for the blanking window and stays low while vddl is not valid
-.subckt blanking clk vddl en force vdd vss
+.subckt blanking clk vddl en force valid vdd vss
 xshift clk clk_h clk_hb vddl vdd vss lvlshift
 
 * delay line: rc on a long inverter, then two sharp inverters

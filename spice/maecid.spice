@@ -43,34 +43,34 @@ xbuf_fb c_fb fb_a vddl vss sg13g2_buf_1
 xbuf_pre c_pre pre_a vddl vss sg13g2_buf_1
 
 * blanking window and logic-supply monitor
-xblank clk vddl en force vdd vss blanking
+xblank clk vddl en force valid vdd vss blanking
 
 * switch drivers; pre is forced closed while vddl is not valid
-xdrv_ha c_ha en vss ha ha_b vddl vdd vss driver
-xdrv_hb c_hb en vss hb hb_b vddl vdd vss driver
-xdrv_n1 c_n1 en vss n1 n1_b vddl vdd vss driver
-xdrv_n2 c_n2 en vss n2 n2_b vddl vdd vss driver
-xdrv_n3 c_n3 en vss n3 n3_b vddl vdd vss driver
-xdrv_n4 c_n4 en vss n4 n4_b vddl vdd vss driver
-xdrv_f1 c_f1 en vss f1 f1_b vddl vdd vss driver
-xdrv_f2 c_f2 en vss f2 f2_b vddl vdd vss driver
-xdrv_f3 c_f3 en vss f3 f3_b vddl vdd vss driver
-xdrv_f4 c_f4 en vss f4 f4_b vddl vdd vss driver
-xdrv_t c_t en vss t t_b vddl vdd vss driver
-xdrv_ch c_ch en vss ch ch_b vddl vdd vss driver
-xdrv_su c_su en vss su su_b vddl vdd vss driver
-xdrv_sd c_sd en vss sd sd_b vddl vdd vss driver
-xdrv_sr c_sr en vss sr sr_b vddl vdd vss driver
-xdrv_i c_i en vss i i_b vddl vdd vss driver
-xdrv_d c_d en vss d d_b vddl vdd vss driver
-xdrv_ir c_ir en vss ir ir_b vddl vdd vss driver
-xdrv_sat c_sat en vss sat sat_b vddl vdd vss driver
-xdrv_sab c_sab en vss sab sab_b vddl vdd vss driver
-xdrv_sbt c_sbt en vss sbt sbt_b vddl vdd vss driver
-xdrv_sbb c_sbb en vss sbb sbb_b vddl vdd vss driver
-xdrv_fa c_fa en vss fa fa_b vddl vdd vss driver
-xdrv_fb c_fb en vss fb fb_b vddl vdd vss driver
-xdrv_pre c_pre en force pre pre_b vddl vdd vss driver
+xdrv_ha c_ha en force vdd ha ha_b vddl vdd vss driver
+xdrv_hb c_hb en force vdd hb hb_b vddl vdd vss driver
+xdrv_n1 c_n1 en force vdd n1 n1_b vddl vdd vss driver
+xdrv_n2 c_n2 en force vdd n2 n2_b vddl vdd vss driver
+xdrv_n3 c_n3 en force vdd n3 n3_b vddl vdd vss driver
+xdrv_n4 c_n4 en force vdd n4 n4_b vddl vdd vss driver
+xdrv_f1 c_f1 en force vdd f1 f1_b vddl vdd vss driver
+xdrv_f2 c_f2 en force vdd f2 f2_b vddl vdd vss driver
+xdrv_f3 c_f3 en force vdd f3 f3_b vddl vdd vss driver
+xdrv_f4 c_f4 en force vdd f4 f4_b vddl vdd vss driver
+xdrv_t c_t en force vdd t t_b vddl vdd vss driver
+xdrv_ch c_ch en force vdd ch ch_b vddl vdd vss driver
+xdrv_su c_su en force vdd su su_b vddl vdd vss driver
+xdrv_sd c_sd en force vdd sd sd_b vddl vdd vss driver
+xdrv_sr c_sr en force vdd sr sr_b vddl vdd vss driver
+xdrv_i c_i en force vdd i i_b vddl vdd vss driver
+xdrv_d c_d en force vdd d d_b vddl vdd vss driver
+xdrv_ir c_ir en force vdd ir ir_b vddl vdd vss driver
+xdrv_sat c_sat en force vdd sat sat_b vddl vdd vss driver
+xdrv_sab c_sab en force vdd sab sab_b vddl vdd vss driver
+xdrv_sbt c_sbt en force vdd sbt sbt_b vddl vdd vss driver
+xdrv_sbb c_sbb en force vdd sbb sbb_b vddl vdd vss driver
+xdrv_fa c_fa en force vdd fa fa_b vddl vdd vss driver
+xdrv_fb c_fb en force vdd fb fb_b vddl vdd vss driver
+xdrv_pre c_pre en vss valid pre pre_b vddl vdd vss driver
 
 * references and bias
 xladder vref vcm vcm_g vs_hi vs_lo vlo vss ladder
