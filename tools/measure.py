@@ -1,0 +1,290 @@
+"""Measurements on ngspice wrdata waveforms of the DAC benches."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+CODES = 1024
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+_NOT_FINITE = {"nan", "-nan", "+nan", "inf", "-inf", "+inf", "infinity", "-infinity", "+infinity"}
+# an instant computed as a sum of floats may overshoot the last time point by a few ulps
+_END_SLACK = 1e-9
+
+
+class MeasureError(Exception):
+    """A waveform or a set of levels that cannot give a trustworthy figure."""
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict name -> numpy array holding "time" and every requested name.
+    """
+    if isinstance(names, str):
+        names = [names]
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+    # ngspice ends every row with a newline, so a missing one means a cut file
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line is truncated (no newline at the end)")
+    lines = text.split("\n")[:-1]
+    header = lines[0].split()
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: header does not start with time: {lines[0]!r}")
+    lowered = [name.lower() for name in header]
+    if lowered.count("time") > 1:
+        raise MeasureError(f"{path}: time appears more than once; set wr_singlescale")
+    columns = {}
+    for name in ["time", *names]:
+        hits = [index for index, entry in enumerate(lowered) if entry == name.lower()]
+        if not hits:
+            raise MeasureError(f"{path}: header lacks {name!r}; it has {header}")
+        if len(hits) > 1:
+            raise MeasureError(f"{path}: header holds {name!r} more than once")
+        columns[name] = hits[0]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(header):
+            raise MeasureError(
+                f"{path}: line {number} has {len(tokens)} columns, the header {len(header)}")
+        rows.append([_number(token, path, number) for token in tokens])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
+    data = np.array(rows, dtype=float)
+    step = np.diff(data[:, 0])
+    if np.any(step <= 0):
+        bad = int(np.argmax(step <= 0)) + 3
+        raise MeasureError(f"{path}: time does not increase at line {bad}")
+    return {name: data[:, index].copy() for name, index in columns.items()}
+
+
+def _number(token, path, line):
+    """One finite number of a wrdata row."""
+    if token.lower() in _NOT_FINITE:
+        raise MeasureError(f"{path}: line {line} holds {token!r}")
+    if not _NUMBER.fullmatch(token):
+        raise MeasureError(f"{path}: line {line} holds a non-numeric token {token!r}")
+    value = float(token)
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: line {line} holds {token!r}, out of range")
+    return value
+
+
+def _array(values, what):
+    """A one-dimensional array of finite floats."""
+    try:
+        raw = np.asarray(values)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not numeric") from None
+    if raw.size and raw.dtype.kind not in "iuf":
+        raise MeasureError(f"{what} is not numeric: {values!r}")
+    array = raw.astype(float)
+    if array.ndim != 1:
+        raise MeasureError(f"{what} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds NaN or inf")
+    return array
+
+
+def _scalar(value, what):
+    """One finite float."""
+    if isinstance(value, (str, bytes, bool, np.bool_)):
+        raise MeasureError(f"{what} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite: {value!r}")
+    return number
+
+
+def _positive(value, what):
+    """One finite float above zero."""
+    number = _scalar(value, what)
+    if number <= 0:
+        raise MeasureError(f"{what} must be positive, got {number!r}")
+    return number
+
+
+def _waveform(time, values):
+    """Checked time and value arrays of one waveform."""
+    time = _array(time, "time")
+    values = _array(values, "values")
+    if len(time) != len(values):
+        raise MeasureError(f"time has {len(time)} points, values {len(values)}")
+    if len(time) < 2:
+        raise MeasureError("a waveform needs at least 2 points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase strictly")
+    return time, values
+
+
+def _inside(time, instants):
+    """Raise unless every instant lies within the waveform."""
+    slack = _END_SLACK * (time[-1] - time[0])
+    early = instants < time[0] - slack
+    late = instants > time[-1] + slack
+    if np.any(early) or np.any(late):
+        bad = instants[early | late][0]
+        raise MeasureError(f"instant {bad!r} lies outside the waveform [{time[0]!r}, {time[-1]!r}]")
+
+
+def sample(time, values, at):
+    """Value at one instant or an array of instants, linearly interpolated.
+
+    Raises for any instant outside the waveform; it never clamps to an end.
+    """
+    time, values = _waveform(time, values)
+    scalar = np.ndim(at) == 0
+    instants = _array(np.atleast_1d(at), "instant")
+    if instants.size == 0:
+        raise MeasureError("no instant to sample at")
+    _inside(time, instants)
+    result = np.interp(instants, time, values)
+    return float(result[0]) if scalar else result
+
+
+def held_level(time, values, start, stop):
+    """Time-weighted mean of the waveform over the window [start, stop]."""
+    time, values = _waveform(time, values)
+    start = _scalar(start, "window start")
+    stop = _scalar(stop, "window stop")
+    if stop <= start:
+        raise MeasureError(f"window [{start!r}, {stop!r}] is empty or reversed")
+    _inside(time, np.array([start, stop]))
+    inner = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inner], [stop]))
+    levels = np.interp(points, time, values)
+    area = np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def _is_code(code):
+    """True for an integer code (bool excluded)."""
+    return isinstance(code, (int, np.integer)) and not isinstance(code, bool)
+
+
+def _levels(levels):
+    """Checked dict code -> volts."""
+    if not isinstance(levels, dict):
+        raise MeasureError("levels must be a dict code -> volts")
+    if not levels:
+        raise MeasureError("no levels")
+    checked = {}
+    for code, volts in levels.items():
+        if not _is_code(code):
+            raise MeasureError(f"code {code!r} is not an integer")
+        if not 0 <= code < CODES:
+            raise MeasureError(f"code {code!r} is outside 0..{CODES - 1}")
+        checked[int(code)] = _scalar(volts, f"level of code {code}")
+    return checked
+
+
+def code_errors_lsb(levels, vref=2.0, vzero=0.5):
+    """Signed error of each level against vzero + code x vref/1024, in LSB."""
+    levels = _levels(levels)
+    lsb = _positive(vref, "vref") / CODES
+    vzero = _scalar(vzero, "vzero")
+    return {code: (volts - (vzero + code * lsb)) / lsb for code, volts in levels.items()}
+
+
+def endpoint_lsb(levels):
+    """Measured LSB in volts, (v[1023] - v[0]) / 1023."""
+    levels = _levels(levels)
+    for code in (0, CODES - 1):
+        if code not in levels:
+            raise MeasureError(f"code {code} is missing")
+    return (levels[CODES - 1] - levels[0]) / (CODES - 1)
+
+
+def dnl_lsb(levels, pairs, lsb):
+    """Signed DNL of each (c, c+1) pair, (v[c+1] - v[c]) / lsb - 1."""
+    levels = _levels(levels)
+    lsb = _positive(lsb, "lsb")
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no code pairs")
+    result = {}
+    for pair in pairs:
+        try:
+            low, high = pair
+        except (TypeError, ValueError):
+            raise MeasureError(f"pair {pair!r} is not two codes") from None
+        if not (_is_code(low) and _is_code(high)) or high != low + 1:
+            raise MeasureError(f"pair {pair!r} is not (c, c+1)")
+        for code in (low, high):
+            if code not in levels:
+                raise MeasureError(f"code {code!r} of pair {pair!r} is missing")
+        result[(int(low), int(high))] = (levels[high] - levels[low]) / lsb - 1
+    return result
+
+
+def worst(values):
+    """Entry of largest magnitude of a dict or a sequence, as (key or index, magnitude).
+
+    Ties go to the smallest key, so the answer does not depend on the order.
+    """
+    if isinstance(values, dict):
+        items = list(values.items())
+    else:
+        try:
+            items = list(enumerate(values))
+        except TypeError:
+            raise MeasureError("values must be a dict or a sequence") from None
+    if not items:
+        raise MeasureError("nothing to pick the worst of")
+    magnitudes = [abs(_scalar(value, f"entry {key!r}")) for key, value in items]
+    largest = max(magnitudes)
+    keys = [key for (key, _), magnitude in zip(items, magnitudes) if magnitude == largest]
+    try:
+        key = min(keys)
+    except TypeError:
+        key = keys[0]
+    return key, largest
+
+
+def unit_spread_pct(charges):
+    """Spread of the unit charges, (max - min) / |mean| x 100."""
+    if isinstance(charges, dict):
+        raise MeasureError("charges must be a sequence, not a dict")
+    charges = _array(charges, "charges")
+    if charges.size < 2:
+        raise MeasureError("at least two unit charges are needed")
+    if np.any(charges > 0) and np.any(charges < 0):
+        raise MeasureError("unit charges have mixed signs")
+    mean = float(np.mean(charges))
+    if mean == 0:
+        raise MeasureError("unit charges have a zero mean")
+    return float((np.max(charges) - np.min(charges)) / abs(mean) * 100)
+
+
+def settle_error_lsb(time, values, t_change, delay, final, lsb):
+    """Error |v(t_change + delay) - final| in LSB, sampled delay after the change."""
+    t_change = _scalar(t_change, "t_change")
+    delay = _scalar(delay, "delay")
+    if delay < 0:
+        raise MeasureError(f"delay {delay!r} samples before the change")
+    final = _scalar(final, "final")
+    lsb = _positive(lsb, "lsb")
+    return abs(sample(time, values, t_change + delay) - final) / lsb
+
+
+def drift_lsb(time, values, instants, lsb):
+    """Largest |v(instant) - v(first instant)| over increasing instants, in LSB."""
+    lsb = _positive(lsb, "lsb")
+    instants = _array(instants, "instants")
+    if instants.size < 2:
+        raise MeasureError("at least two instants are needed")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasureError("instants must increase")
+    levels = sample(time, values, instants)
+    return float(np.max(np.abs(levels - levels[0])) / lsb)

@@ -1,0 +1,29 @@
+# tests
+
+`python3 -m pytest -q tests` from the project root checks tools/measure.py.
+
+## What is tested
+
+- read_wrdata: a hand-written DAC file (tests/cases/dac_step.txt) and a file written by ngspice 45 with
+  wr_singlescale and wr_vecnames (tests/cases/pwl_step.txt, a PWL source into an RC) read back to known
+  values; names are matched without regard to case. Rejected: a missing file, a directory, an empty file,
+  a header only, one row, a header without time or with time twice (wrdata without wr_singlescale),
+  a requested name missing, a last line cut mid-number or between fields, a short or long row, a blank
+  line, non-numeric tokens (including ones Python's float() would take: `1_0`, `0x1p-1`), nan, inf,
+  a repeated and a backwards time point.
+- sample, held_level, settle_error_lsb, drift_lsb: known answers on steps, ramps, exponential settling
+  and the ngspice file, tight enough to catch a factor of 2, a swapped sign and sampling on the wrong side
+  of a step or from the wrong transition; held_level is checked to be time-weighted, not a mean of the
+  samples. Each raises on a waveform that ends before the instant or window, on NaN or non-numeric data,
+  and on bad windows, delays or instants.
+- code_errors_lsb, endpoint_lsb, dnl_lsb, worst, unit_spread_pct: known signed answers, vref, vzero and
+  lsb scaling, inputs in both orders giving one answer, ties going to the smallest key; missing codes,
+  codes out of range or not integers, pairs not (c, c+1), empty inputs, mixed signs and strings raise.
+- A synthetic 1024-code staircase (step 100 -> 101 made 0.25 LSB, step 511 -> 512 made 1.5 LSB, each code
+  entered through a 20 LSB glitch) written in wrdata format, read back and measured through the whole
+  chain, with codes stepped in ascending and in descending order: the same levels, code errors, DNL,
+  endpoint LSB and worst figures either way.
+
+## Known misses
+
+None.
