@@ -1,9 +1,11 @@
 * ucg_core: unit-charge generator, OTA1 and OTA2 holding the two ends of Cx, C1..C4 and their switches
+* scale1..4 change C1..C4 from their drawn 8 pF, for the capacitance-independence bench
 * ports: a b (virtual grounds) o1 o2 (OTA outputs) s (summing node) vcm_g vs_hi vs_lo (ladder taps)
 *        ib1 ib2 (bias), switch enables with complements, vdd vss
 .subckt ucg_core a b o1 o2 s vcm_g vs_hi vs_lo ib1 ib2
 + ha ha_b hb hb_b n1 n1_b n2 n2_b n3 n3_b n4 n4_b f1 f1_b f2 f2_b f3 f3_b f4 f4_b
 + t t_b ch ch_b su su_b sd sd_b sr sr_b vdd vss
++ scale1=1 scale2=1 scale3=1 scale4=1
 
 * amplifiers
 xota1 p1 a o1 ib1 vdd vss ota_fc
@@ -22,10 +24,10 @@ xcx1 a b cap_cmim w=25.8u l=25.8u   ; 1 pF, (cx + cp/2) vs sets the unit
 xcx2 b a cap_cmim w=25.8u l=25.8u
 
 * storage capacitors, top plate (plus) on the far side, which moves
-xc1 f1 n1 cap_cmim w=73u l=73u       ; 8 pF: chain swing 2q/c <= 0.5 V at 128 units
-xc2 f2 n2 cap_cmim w=73u l=73u
-xc3 f3 n3 cap_cmim w=73u l=73u
-xc4 f4 n4 cap_cmim w=73u l=73u
+xc1 f1 n1 cap_cmim w={73u*sqrt(scale1)} l={73u*sqrt(scale1)}       ; 8 pF: chain swing 2q/c <= 0.5 V at 128 units
+xc2 f2 n2 cap_cmim w={73u*sqrt(scale2)} l={73u*sqrt(scale2)}
+xc3 f3 n3 cap_cmim w={73u*sqrt(scale3)} l={73u*sqrt(scale3)}
+xc4 f4 n4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
 
 * loop-hold: the OTA follows its own input
 xha a o1 ha ha_b vdd vss tg wn=2u wp=4u    ; carries the Cy dump in Z and the transfer charge
@@ -50,10 +52,10 @@ xt4 n4 s t t_b vdd vss tg
 xch2 f3 n4 ch ch_b vdd vss tg
 
 * wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
-cw_n1 n1 vss 37f
-cw_n2 n2 vss 37f
-cw_n3 n3 vss 37f
-cw_n4 n4 vss 37f
+cw_n1 n1 vss {37f*scale1}
+cw_n2 n2 vss {37f*scale2}
+cw_n3 n3 vss {37f*scale3}
+cw_n4 n4 vss {37f*scale4}
 cw_f1 f1 vss 3f
 cw_f2 f2 vss 3f
 cw_f3 f3 vss 3f
