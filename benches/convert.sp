@@ -13,40 +13,28 @@
 .include spice/bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies and reference through their source resistance
+* supplies through current meters; the reference through its source resistance
 vdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 0.5
+vidd vdd_s vdd 0
 vddl vddl_s 0 {vddl}
-rvddl vddl_s vddl 0.5
+viddl vddl_s vddl 0
 vref vref_s 0 2.0
 rref vref_s vref 10
 cref vref 0 100p
 
-* 10 MHz clock, 1 ns edges, rising edges at 50 ns + k x 100 ns
+* 10 MHz clock, 1 ns edges; reset released at 1 us
 vclk clk_s 0 pulse(0 {vddl} 49.5n 1n 1n 49n 100n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 230n 0 231n {vddl})
+vrst rst_s 0 pwl(0 0 1u 0 1.001u {vddl})
 rrst rst_s rst_n 1k
 
-* load pulses, 100 ns wide around a rising edge, then a code per frame
-vload load_s 0 pwl(0 0
-+ 29.0u 0 29.001u {vddl} 29.1u {vddl} 29.101u 0
-+ 32.0u 0 32.001u {vddl} 32.1u {vddl} 32.101u 0
-+ 35.0u 0 35.001u {vddl} 35.1u {vddl} 35.101u 0
-+ 38.0u 0 38.001u {vddl} 38.1u {vddl} 38.101u 0)
-rld load_s load 1k
-
-* codes: 0 until 28.9 us, then 256, 512, 768, 1023
-vc9 c9_s 0 pwl(0 0 31.9u 0 31.901u {vddl})
-vc8 c8_s 0 pwl(0 0 28.9u 0 28.901u {vddl} 31.9u {vddl} 31.901u 0 34.9u 0 34.901u {vddl})
-vc7 c7_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc6 c6_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc5 c5_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc4 c4_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc3 c3_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc2 c2_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc1 c1_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
-vc0 c0_s 0 pwl(0 0 37.9u 0 37.901u {vddl})
+* load and code from the vector file, 1 ns edges through 1 kohm
+astim [load_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] stimulus
+.model stimulus d_source(input_file="$ROOT/benches/convert.vec")
+abits [load_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [load_s c9_s c8_s c7_s c6_s c5_s c4_s c3_s c2_s c1_s c0_s] bits
+.model bits dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
+rload load_s load 1k
 rc9 c9_s c9 1k
 rc8 c8_s c8 1k
 rc7 c7_s c7 1k
@@ -66,12 +54,9 @@ rreg vout 0 1meg
 
 .control
 save v(vout) v(xdac.vint) v(busy)
-tran 2n 41.2u 26u
-meas tran v0 find v(vout) at=31.6u
-meas tran v256 find v(vout) at=34.6u
-meas tran v512 find v(vout) at=37.6u
-meas tran v768 find v(vout) at=40.6u
-meas tran v1023 find v(vout) at=41.19u
+tran 2n 23u
+set wr_singlescale
+set wr_vecnames
 wrdata convert.txt v(vout) v(xdac.vint) v(busy)
 .endc
 .end

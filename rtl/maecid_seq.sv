@@ -4,15 +4,16 @@
 // The held output changes at the clock edge that ends H2.
 
 module maecid_seq #(
-    parameter int WAIT_CLOCKS    = 256,  // bias start-up after reset, 25.6 us
+    parameter int WAIT_CLOCKS    = 64,   // bias and amplifiers after reset: 6.4 us, 16x the slowest start-up
     parameter int REFRESH_CLOCKS = 512   // idle clocks before the stored word is converted again
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
     input  logic [9:0] code,
-    output logic [24:0] ctl,
-    output logic       busy
+    output logic [24:0] ctl,      // switch controls; the bits of SAFE are active low
+    output logic       busy,
+    output logic       window   // a blanking window is needed at the next rising edge
 );
 
     // control bit positions
@@ -31,6 +32,12 @@ module maecid_seq #(
     localparam int SBT = 20, SBB = 21;       // hold capacitor b samples vint
     localparam int FA = 22, FB = 23;         // hold capacitor a or b in the buffer's feedback
     localparam int PRE = 24;                 // buffer follows vlo
+
+    // reset, bias wait and invalid vddl: every capacitor shorted, every amplifier at unity, vout at vlo
+    localparam logic [24:0] SAFE = (25'(1) << HA) | (25'(1) << HB) | (25'(1) << N1) | (25'(1) << N2)
+                                 | (25'(1) << N3) | (25'(1) << N4) | (25'(1) << F1) | (25'(1) << F2)
+                                 | (25'(1) << F3) | (25'(1) << F4) | (25'(1) << D)  | (25'(1) << IR)
+                                 | (25'(1) << SR) | (25'(1) << FA) | (25'(1) << FB) | (25'(1) << PRE);
 
     localparam int PHASES = 27;
     localparam int H1 = 25, H2 = 26;
@@ -164,7 +171,9 @@ module maecid_seq #(
     always_comb begin
         pattern = '0;
 
-        if (state != FRAME) begin
+        if (state == WAIT) begin
+            pattern = SAFE;
+        end else if (state != FRAME) begin
             pattern[HA] = 1'b1;  pattern[HB] = 1'b1;
             pattern[N1] = 1'b1;  pattern[N2] = 1'b1;
             pattern[F3] = 1'b1;  pattern[F4] = 1'b1;
@@ -234,14 +243,25 @@ module maecid_seq #(
         end
 
         // hold buffer
-        if (preset) pattern[PRE] = 1'b1;
+        if (state == WAIT) ;
+        else if (preset) pattern[PRE] = 1'b1;
         else if (hold_sel) pattern[FA] = 1'b1;   // a holds while b samples
         else pattern[FB] = 1'b1;
     end
 
+    // switches closed in the safe state take active-low controls, so that all-zero outputs,
+    // as at power-up, already mean the safe state
+    logic [24:0] closed;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) ctl <= 25'(1 << PRE);
-        else        ctl <= pattern;
+        if (!rst_n) closed <= SAFE;
+        else        closed <= pattern;
+    end
+    assign ctl = closed ^ SAFE;
+
+    // decided at the falling edge, so that the clock gate outside sees it settled while clk is low
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) window <= 1'b0;
+        else        window <= (pattern != closed);
     end
 
 endmodule

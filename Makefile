@@ -1,0 +1,48 @@
+# maecid: build, simulate, sign off
+
+SHELL := /bin/bash
+BENCH ?= convert
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL := rtl/maecid_seq.sv
+VVP := build/rtl/maecid_seq.vvp
+
+.PHONY: all rtl seq-cases tests signoff test sim lock clean
+
+all: rtl
+
+# the sequencer as d_cosim loads it in every DAC bench
+rtl: $(VVP)
+$(VVP): $(RTL) rtl/maecid_seq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# sequencer timing cases (project row sequencer_cases)
+seq-cases: build/seq/cases.vvp
+	@vvp -n $< | grep -E '^(FAIL|failures = )'
+build/seq/cases.vvp: $(RTL) benches/seq_cases.sv
+	@mkdir -p $(@D)
+	@iverilog -g2012 -o $@ $^
+
+# tests of the project's own measurement code
+tests:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, whole
+signoff: rtl
+	@status=0; for config in $(LOCKED); do signoff run $$config || status=1; done; exit $$status
+
+test: tests signoff
+
+# one bench at one corner while designing: make sim BENCH=convert CORNER=tt
+sim: rtl
+	signoff sim signoff/maecid.toml $(BENCH) --corner $(CORNER)
+
+# refresh the committed copy of the locked limits (never run by CI)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
