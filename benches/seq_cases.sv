@@ -9,7 +9,7 @@ module seq_cases;
     logic       load = 1'b0;
     logic [9:0] code = '0;
     logic [24:0] ctl;
-    logic       busy, window;
+    logic       busy;
     int         failures = 0;
     int         cycle = 0;
 
@@ -31,11 +31,11 @@ module seq_cases;
     wire [1:0] holder = {~ctl[FB], ~ctl[FA]};
     logic [1:0] held_before;
 
-    // clocks from now until the hold capacitor in feedback changes
+    // clocks from now until the other hold capacitor is in feedback (both are open for half a clock)
     task automatic clocks_to_flip(output int count);
         held_before = holder;
         count = 0;
-        while (holder == held_before && count < 200) begin
+        while ((holder == held_before || holder == 2'b00) && count < 200) begin
             @(posedge clk);
             #2;
             count++;
@@ -84,15 +84,16 @@ module seq_cases;
             #2;
             n++;
         end
-        check(n >= 64 + 27 && n <= 64 + 29, $sformatf("first word held after %0d clocks", n));
-        check(holder == 2'b01, "capacitor a holds the first word");
+        check(n >= 64 + 27 && n <= 64 + 30, $sformatf("first word held after %0d clocks", n));
+        @(negedge clk);
+        #2 check(holder == 2'b01, "capacitor a holds the first word");
         repeat (2) @(posedge clk);
         #2 check(busy == 1'b0, "busy low after the first word");
 
         // a load when idle: held 27 to 29 clocks later
         pulse_load(10'd1023);
         clocks_to_flip(n);
-        check(n >= 27 && n <= 29, $sformatf("idle load held after %0d clocks", n));
+        check(n >= 27 && n <= 30, $sformatf("idle load held after %0d clocks", n));
 
         // a load early in a frame restarts it: held within 29 clocks of the second load
         repeat (5) @(posedge clk);
@@ -100,7 +101,7 @@ module seq_cases;
         repeat (4) @(posedge clk);
         pulse_load(10'd700);
         clocks_to_flip(n);
-        check(n >= 25 && n <= 29, $sformatf("early load held after %0d clocks", n));
+        check(n >= 25 && n <= 30, $sformatf("early load held after %0d clocks", n));
         check(dut.word == 10'd700, "the last code wins");
 
         // a load in phase H: the running word is held first, the new one right after
@@ -112,12 +113,12 @@ module seq_cases;
         check(n <= 4, $sformatf("word loaded before H held after %0d more clocks", n));
         check(dut.word == 10'd900, "the load in H is kept");
         clocks_to_flip(n);
-        check(n >= 26 && n <= 29, $sformatf("load in H held after %0d more clocks", n));
+        check(n >= 26 && n <= 30, $sformatf("load in H held after %0d more clocks", n));
 
         // refresh: with no load the stored word is converted again every REFRESH + 27 clocks
         for (int k = 0; k < 3; k++) begin
             clocks_to_flip(n);
-            check(n >= REFRESH + 25 && n <= REFRESH + 29, $sformatf("refresh %0d after %0d clocks", k, n));
+            check(n >= REFRESH + 25 && n <= REFRESH + 30, $sformatf("refresh %0d after %0d clocks", k, n));
             check(dut.word == 10'd900, "refresh converts the stored word");
             check(busy == 1'b0, "busy stays low through a refresh");
         end
@@ -126,13 +127,4 @@ module seq_cases;
         $finish;
     end
 
-    // blanking is asked for exactly at the edges that change a switch
-    logic [24:0] ctl_before;
-    logic        window_before;
-    always @(posedge clk) begin
-        ctl_before = ctl;
-        window_before = window;
-        #1;
-        if (rst_n) check(window_before == (ctl != ctl_before), "window against switch changes");
-    end
 endmodule

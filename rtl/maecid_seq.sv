@@ -12,8 +12,7 @@ module maecid_seq #(
     input  logic       load,
     input  logic [9:0] code,
     output logic [24:0] ctl,      // switch controls; the bits of SAFE are active low
-    output logic       busy,
-    output logic       window   // a blanking window is needed at the next rising edge
+    output logic       busy
 );
 
     // control bit positions
@@ -250,18 +249,12 @@ module maecid_seq #(
     end
 
     // switches closed in the safe state take active-low controls, so that all-zero outputs,
-    // as at power-up, already mean the safe state
+    // as at power-up, already mean the safe state; the drivers make the non-overlap
     logic [24:0] closed;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) closed <= SAFE;
         else        closed <= pattern;
     end
     assign ctl = closed ^ SAFE;
-
-    // decided at the falling edge, so that the clock gate outside sees it settled while clk is low
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) window <= 1'b0;
-        else        window <= (pattern != closed);
-    end
 
 endmodule

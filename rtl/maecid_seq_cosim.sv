@@ -3,7 +3,7 @@
 
 module maecid_seq_cosim (
     input  logic [12:0] in,    // {code[9:0], load, rst_n, clk}
-    output logic [26:0] out    // {window, busy, ctl[24:0]}
+    output logic [25:0] out    // {busy, ctl[24:0]}
 );
     maecid_seq sequencer (
         .clk   (in[0]),
@@ -11,7 +11,6 @@ module maecid_seq_cosim (
         .load  (in[2]),
         .code  (in[12:3]),
         .ctl   (out[24:0]),
-        .busy  (out[25]),
-        .window(out[26])
+        .busy  (out[25])
     );
 endmodule

@@ -4,73 +4,75 @@
 + busy vdd vddl vss
 
 * sequencer: compiled SystemVerilog under d_cosim; 1.5 ns stands for its clock-to-output
+* one threshold on the input bridge: an unknown state between two would make each clock edge two edges
 abr_in [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 load rst_n clk]
 + [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dload drst dclk] bridge_in
 aseq [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dload drst dclk]
 + [dbusy dpre dfb dfa dsbb dsbt dsab dsat dir dd di dsr dsd dsu dch dt df4 df3 df2 df1 dn4 dn3 dn2 dn1 dhb dha] sequencer
 abr_out [dbusy dpre dfb dfa dsbb dsbt dsab dsat dir dd di dsr dsd dsu dch dt df4 df3 df2 df1 dn4 dn3 dn2 dn1 dhb dha]
 + [busy_a pre_a fb_a fa_a sbb_a sbt_a sab_a sat_a ir_a d_a i_a sr_a sd_a su_a ch_a t_a f4_a f3_a f2_a f1_a n4_a n3_a n2_a n1_a hb_a ha_a] bridge_out
-.model bridge_in adc_bridge in_low={0.35*vddl} in_high={0.65*vddl}
+.model bridge_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
 .model bridge_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/maecid_seq.vvp"] delay=1.5n
 
-* kit buffers after the bridges
+* kit buffers after the bridges; inverters on the active-low controls of the safe state
 xbuf_busy busy busy_a vddl vss sg13g2_buf_1
-xbuf_ha c_ha ha_a vddl vss sg13g2_buf_1
-xbuf_hb c_hb hb_a vddl vss sg13g2_buf_1
-xbuf_n1 c_n1 n1_a vddl vss sg13g2_buf_1
-xbuf_n2 c_n2 n2_a vddl vss sg13g2_buf_1
-xbuf_n3 c_n3 n3_a vddl vss sg13g2_buf_1
-xbuf_n4 c_n4 n4_a vddl vss sg13g2_buf_1
-xbuf_f1 c_f1 f1_a vddl vss sg13g2_buf_1
-xbuf_f2 c_f2 f2_a vddl vss sg13g2_buf_1
-xbuf_f3 c_f3 f3_a vddl vss sg13g2_buf_1
-xbuf_f4 c_f4 f4_a vddl vss sg13g2_buf_1
+xbuf_ha c_ha ha_a vddl vss sg13g2_inv_1
+xbuf_hb c_hb hb_a vddl vss sg13g2_inv_1
+xbuf_n1 c_n1 n1_a vddl vss sg13g2_inv_1
+xbuf_n2 c_n2 n2_a vddl vss sg13g2_inv_1
+xbuf_n3 c_n3 n3_a vddl vss sg13g2_inv_1
+xbuf_n4 c_n4 n4_a vddl vss sg13g2_inv_1
+xbuf_f1 c_f1 f1_a vddl vss sg13g2_inv_1
+xbuf_f2 c_f2 f2_a vddl vss sg13g2_inv_1
+xbuf_f3 c_f3 f3_a vddl vss sg13g2_inv_1
+xbuf_f4 c_f4 f4_a vddl vss sg13g2_inv_1
 xbuf_t c_t t_a vddl vss sg13g2_buf_1
 xbuf_ch c_ch ch_a vddl vss sg13g2_buf_1
 xbuf_su c_su su_a vddl vss sg13g2_buf_1
 xbuf_sd c_sd sd_a vddl vss sg13g2_buf_1
-xbuf_sr c_sr sr_a vddl vss sg13g2_buf_1
+xbuf_sr c_sr sr_a vddl vss sg13g2_inv_1
 xbuf_i c_i i_a vddl vss sg13g2_buf_1
-xbuf_d c_d d_a vddl vss sg13g2_buf_1
-xbuf_ir c_ir ir_a vddl vss sg13g2_buf_1
+xbuf_d c_d d_a vddl vss sg13g2_inv_1
+xbuf_ir c_ir ir_a vddl vss sg13g2_inv_1
 xbuf_sat c_sat sat_a vddl vss sg13g2_buf_1
 xbuf_sab c_sab sab_a vddl vss sg13g2_buf_1
 xbuf_sbt c_sbt sbt_a vddl vss sg13g2_buf_1
 xbuf_sbb c_sbb sbb_a vddl vss sg13g2_buf_1
-xbuf_fa c_fa fa_a vddl vss sg13g2_buf_1
-xbuf_fb c_fb fb_a vddl vss sg13g2_buf_1
-xbuf_pre c_pre pre_a vddl vss sg13g2_buf_1
+xbuf_fa c_fa fa_a vddl vss sg13g2_inv_1
+xbuf_fb c_fb fb_a vddl vss sg13g2_inv_1
+xbuf_pre c_pre pre_a vddl vss sg13g2_inv_1
 
-* blanking window and logic-supply monitor
-xblank clk vddl en force valid vdd vss blanking
+* logic-supply monitor
+xmonitor vddl force vdd vss monitor
 
-* switch drivers; pre is forced closed while vddl is not valid
-xdrv_ha c_ha en force vdd ha ha_b vddl vdd vss driver
-xdrv_hb c_hb en force vdd hb hb_b vddl vdd vss driver
-xdrv_n1 c_n1 en force vdd n1 n1_b vddl vdd vss driver
-xdrv_n2 c_n2 en force vdd n2 n2_b vddl vdd vss driver
-xdrv_n3 c_n3 en force vdd n3 n3_b vddl vdd vss driver
-xdrv_n4 c_n4 en force vdd n4 n4_b vddl vdd vss driver
-xdrv_f1 c_f1 en force vdd f1 f1_b vddl vdd vss driver
-xdrv_f2 c_f2 en force vdd f2 f2_b vddl vdd vss driver
-xdrv_f3 c_f3 en force vdd f3 f3_b vddl vdd vss driver
-xdrv_f4 c_f4 en force vdd f4 f4_b vddl vdd vss driver
-xdrv_t c_t en force vdd t t_b vddl vdd vss driver
-xdrv_ch c_ch en force vdd ch ch_b vddl vdd vss driver
-xdrv_su c_su en force vdd su su_b vddl vdd vss driver
-xdrv_sd c_sd en force vdd sd sd_b vddl vdd vss driver
-xdrv_sr c_sr en force vdd sr sr_b vddl vdd vss driver
-xdrv_i c_i en force vdd i i_b vddl vdd vss driver
-xdrv_d c_d en force vdd d d_b vddl vdd vss driver
-xdrv_ir c_ir en force vdd ir ir_b vddl vdd vss driver
-xdrv_sat c_sat en force vdd sat sat_b vddl vdd vss driver
-xdrv_sab c_sab en force vdd sab sab_b vddl vdd vss driver
-xdrv_sbt c_sbt en force vdd sbt sbt_b vddl vdd vss driver
-xdrv_sbb c_sbb en force vdd sbb sbb_b vddl vdd vss driver
-xdrv_fa c_fa en force vdd fa fa_b vddl vdd vss driver
-xdrv_fb c_fb en force vdd fb fb_b vddl vdd vss driver
-xdrv_pre c_pre en vss valid pre pre_b vddl vdd vss driver
+* switch drivers; while vddl is not valid the first group is forced closed and the second open,
+* which shorts every capacitor, puts every amplifier at unity and holds vout at vlo
+xdrv_ha c_ha vss force ha ha_b vddl vdd vss driver
+xdrv_hb c_hb vss force hb hb_b vddl vdd vss driver
+xdrv_n1 c_n1 vss force n1 n1_b vddl vdd vss driver
+xdrv_n2 c_n2 vss force n2 n2_b vddl vdd vss driver
+xdrv_n3 c_n3 vss force n3 n3_b vddl vdd vss driver
+xdrv_n4 c_n4 vss force n4 n4_b vddl vdd vss driver
+xdrv_f1 c_f1 vss force f1 f1_b vddl vdd vss driver
+xdrv_f2 c_f2 vss force f2 f2_b vddl vdd vss driver
+xdrv_f3 c_f3 vss force f3 f3_b vddl vdd vss driver
+xdrv_f4 c_f4 vss force f4 f4_b vddl vdd vss driver
+xdrv_t c_t force vss t t_b vddl vdd vss driver
+xdrv_ch c_ch force vss ch ch_b vddl vdd vss driver
+xdrv_su c_su force vss su su_b vddl vdd vss driver
+xdrv_sd c_sd force vss sd sd_b vddl vdd vss driver
+xdrv_sr c_sr vss force sr sr_b vddl vdd vss driver
+xdrv_i c_i force vss i i_b vddl vdd vss driver
+xdrv_d c_d vss force d d_b vddl vdd vss driver
+xdrv_ir c_ir vss force ir ir_b vddl vdd vss driver
+xdrv_sat c_sat force vss sat sat_b vddl vdd vss driver
+xdrv_sab c_sab force vss sab sab_b vddl vdd vss driver
+xdrv_sbt c_sbt force vss sbt sbt_b vddl vdd vss driver
+xdrv_sbb c_sbb force vss sbb sbb_b vddl vdd vss driver
+xdrv_fa c_fa vss force fa fa_b vddl vdd vss driver
+xdrv_fb c_fb vss force fb fb_b vddl vdd vss driver
+xdrv_pre c_pre vss force pre pre_b vddl vdd vss driver
 
 * references and bias
 xladder vref vcm vcm_g vs_hi vs_lo vlo vss ladder

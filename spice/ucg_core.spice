@@ -24,42 +24,42 @@ xcx1 a b cap_cmim w=25.8u l=25.8u   ; 1 pF, (cx + cp/2) vs sets the unit
 xcx2 b a cap_cmim w=25.8u l=25.8u
 
 * storage capacitors, top plate (plus) on the far side, which moves
-xc1 f1 n1 cap_cmim w={73u*sqrt(scale1)} l={73u*sqrt(scale1)}       ; 8 pF: chain swing 2q/c <= 0.5 V at 128 units
-xc2 f2 n2 cap_cmim w={73u*sqrt(scale2)} l={73u*sqrt(scale2)}
-xc3 f3 n3 cap_cmim w={73u*sqrt(scale3)} l={73u*sqrt(scale3)}
-xc4 f4 n4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
+xc1 far1 near1 cap_cmim w={73u*sqrt(scale1)} l={73u*sqrt(scale1)}   ; 8 pF: chain swing 2q/c <= 0.5 V at 128 units
+xc2 far2 near2 cap_cmim w={73u*sqrt(scale2)} l={73u*sqrt(scale2)}
+xc3 far3 near3 cap_cmim w={73u*sqrt(scale3)} l={73u*sqrt(scale3)}
+xc4 far4 near4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
 
 * loop-hold: the OTA follows its own input
-xha a o1 ha ha_b vdd vss tg wn=2u wp=4u    ; carries the Cy dump in Z and the transfer charge
-xhb b o2 hb hb_b vdd vss tg wn=2u wp=4u
+xha a o1 ha ha_b vdd vss tg wn=8u wp=16u   ; carries the Cy dump in Z and the transfer charge
+xhb b o2 hb hb_b vdd vss tg wn=8u wp=16u
 
 * a side: near plate to a, far plate to o1 (receiver, chain end) or to s (transfer)
-xn1 n1 a n1 n1_b vdd vss tg
-xn2 n2 a n2 n2_b vdd vss tg
-xf1 f1 o1 f1 f1_b vdd vss tg
-xf2 f2 o1 f2 f2_b vdd vss tg
-xt1 f1 s t t_b vdd vss tg
-xt2 f2 s t t_b vdd vss tg
-xch1 f1 n2 ch ch_b vdd vss tg
+xn1 near1 a n1 n1_b vdd vss tg wn=8u wp=16u   ; transfer and chain path, on a: equal on b
+xn2 near2 a n2 n2_b vdd vss tg wn=8u wp=16u
+xf1 far1 o1 f1 f1_b vdd vss tg wn=2u wp=4u     ; far plate: its junctions ride on every a-side unit
+xf2 far2 o1 f2 f2_b vdd vss tg wn=2u wp=4u
+xt1 far1 s t t_b vdd vss tg wn=4u wp=8u
+xt2 far2 s t t_b vdd vss tg wn=4u wp=8u
+xch1 far1 near2 ch ch_b vdd vss tg wn=4u wp=8u
 
 * b side: near plate to b or to s (transfer), far plate to o2
-xn3 n3 b n3 n3_b vdd vss tg
-xn4 n4 b n4 n4_b vdd vss tg
-xf3 f3 o2 f3 f3_b vdd vss tg
-xf4 f4 o2 f4 f4_b vdd vss tg
-xt3 n3 s t t_b vdd vss tg
-xt4 n4 s t t_b vdd vss tg
-xch2 f3 n4 ch ch_b vdd vss tg
+xn3 near3 b n3 n3_b vdd vss tg wn=8u wp=16u
+xn4 near4 b n4 n4_b vdd vss tg wn=8u wp=16u
+xf3 far3 o2 f3 f3_b vdd vss tg wn=8u wp=16u    ; b-side far plates never reach s
+xf4 far4 o2 f4 f4_b vdd vss tg wn=8u wp=16u
+xt3 near3 s t t_b vdd vss tg wn=8u wp=16u
+xt4 near4 s t t_b vdd vss tg wn=8u wp=16u
+xch2 far3 near4 ch ch_b vdd vss tg wn=4u wp=8u
 
 * wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
-cw_n1 n1 vss {37f*scale1}
-cw_n2 n2 vss {37f*scale2}
-cw_n3 n3 vss {37f*scale3}
-cw_n4 n4 vss {37f*scale4}
-cw_f1 f1 vss 3f
-cw_f2 f2 vss 3f
-cw_f3 f3 vss 3f
-cw_f4 f4 vss 3f
+cw_n1 near1 vss {37f*scale1}
+cw_n2 near2 vss {37f*scale2}
+cw_n3 near3 vss {37f*scale3}
+cw_n4 near4 vss {37f*scale4}
+cw_f1 far1 vss 3f
+cw_f2 far2 vss 3f
+cw_f3 far3 vss 3f
+cw_f4 far4 vss 3f
 cw_a a vss 10f
 cw_b b vss 10f
 cw_o1 o1 vss 5f

@@ -1,0 +1,28 @@
+"""power: average power from vdd and vddl over one frame converting code 1023."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tools import measure  # noqa: E402
+
+# the word loaded during the bias wait is converted from 7.45 us to 10.15 us
+FRAME = (7.5e-6, 10.1e-6)
+
+
+def main():
+    wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "power.txt", ["i(vidd)", "i(viddl)"])
+    analog = measure.held_level(wave["time"], wave["i(vidd)"], *FRAME) * float(os.environ["SIGNOFF_VDD"])
+    logic = measure.held_level(wave["time"], wave["i(viddl)"], *FRAME) * float(os.environ["SIGNOFF_VDDL"])
+    print(f"vdd_mw = {analog * 1e3:.4f}")
+    print(f"vddl_mw = {logic * 1e3:.4f}")
+    print(f"total_mw = {(analog + logic) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,15 @@
+* settle: held output against its final value 3.2 us after a full-scale code change, both directions
+.include benches/dac_setup.sp
+.include benches/dac_supplies.sp
+
+astim [load_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] stimulus
+.model stimulus d_source(input_file="$ROOT/benches/settle.vec")
+
+.control
+save v(vout)
+tran 2n 41.6u
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(vout)
+.endc
+.end
