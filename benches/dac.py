@@ -73,7 +73,8 @@ def vector_lines(codes, name):
 
 
 # settle: (edge, code) loads; full-scale changes when idle, each followed by a repeat of the same code,
-# whose held level is the final value, then loads that meet a running frame early, midway and in H
+# whose held level is the final value, then a load that meets a running frame in H (the longest wait);
+# loads early and midway in a frame restart it, which benches/seq_cases.sv checks
 SETTLE = [
     (WAIT_LOAD, 0),
     (10.55e-6, 1023),               # up, idle
@@ -81,18 +82,11 @@ SETTLE = [
     (16.55e-6, 0),                  # down, idle
     (19.55e-6, 0),                  # repeat: final of 0
     (22.55e-6, 1023),               # starts a frame ...
-    (25.15e-6, 0),                  # ... which is in H when 0 is loaded: down after H
-    (28.55e-6, 1023),               # starts a frame ...
-    (29.05e-6, 0),                  # ... restarted early: down
-    (32.55e-6, 1023),               # starts a frame ...
-    (33.95e-6, 0),                  # ... restarted midway: down
-    (36.55e-6, 0),                  # starts a frame ...
-    (38.05e-6, 1023),               # ... restarted midway: up
+    (25.15e-6, 0),                  # ... which is in H when 0 is loaded: down right after H
 ]
-SETTLE_STOP = 41.6e-6
+SETTLE_STOP = 28.6e-6
 # (load edge, code) of each change the row judges; the pins change 40 ns before the edge
-SETTLE_CHANGES = [(10.55e-6, 1023), (16.55e-6, 0), (25.15e-6, 0), (29.05e-6, 0), (33.95e-6, 0),
-                  (38.05e-6, 1023)]
+SETTLE_CHANGES = [(10.55e-6, 1023), (16.55e-6, 0), (25.15e-6, 0)]
 # held levels of the repeats: the final values
 SETTLE_FINAL = {1023: (19.2e-6, 19.4e-6), 0: (25.2e-6, 25.4e-6)}
 SETTLE_DELAY = 3.2e-6
