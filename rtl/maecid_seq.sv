@@ -83,7 +83,9 @@ module maecid_seq #(
 
     // frame control
     logic start;
-    assign start = (state == IDLE && (pending || count == 10'(REFRESH_CLOCKS - 1)))
+    // the first word (code 0 unless a load came) follows the bias wait
+    assign start = (state == WAIT && count == 10'(WAIT_CLOCKS - 1))
+                || (state == IDLE && (pending || count == 10'(REFRESH_CLOCKS - 1)))
                 || (state == FRAME && pending && phase < H1)
                 || (state == FRAME && phase == H2 && pending);
 
@@ -105,24 +107,7 @@ module maecid_seq #(
             end
 
             case (state)
-                WAIT: begin
-                    count <= count + 1'b1;
-                    if (count == 10'(WAIT_CLOCKS - 1)) begin
-                        state <= FRAME;
-                        phase <= '0;
-                        count <= '0;
-                        word  <= '0;
-                        fresh <= 1'b1;
-                        if (load) begin
-                            word    <= code;
-                            pending <= 1'b0;
-                        end else if (pending) begin
-                            word    <= code_reg;
-                            pending <= 1'b0;
-                        end
-                    end
-                end
-                IDLE: begin
+                WAIT, IDLE: begin
                     count <= count + 1'b1;
                 end
                 FRAME: begin
@@ -143,7 +128,7 @@ module maecid_seq #(
                 state <= FRAME;
                 phase <= '0;
                 count <= '0;
-                fresh <= pending;
+                fresh <= pending || load || state == WAIT;
                 if (load) begin
                     word    <= code;
                     pending <= 1'b0;

@@ -1,0 +1,37 @@
+# maecid datasheet (first cut, schematic)
+
+maecid converts a 10-bit code into the VID reference of a voltage regulator: vout = 0.5 V + code x
+VREF / 1024. A conversion takes one 27-clock frame; the held output changes only at the end of a frame.
+
+**Noise.** Every charge error of the most significant digit reaches the output 256 times larger. The kT/C
+noise of the first circulations is estimated at about 10 LSB rms of frozen error per word (an estimate from
+hand analysis of the capacitor sizes; ngspice transients are noiseless and the .noise estimate of the model
+is not built yet). The held output is converted again every 512 idle clocks (51.2 us), so this error is
+redrawn at each refresh.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vref | in | analog | reference, 2.000 V; the output is ratiometric to it |
+| vout | out | analog | held output, 0.5-2.5 V, into 10 pF in parallel with 1 Mohm |
+| clk | in | 1.2 V | 10 MHz clock; a phase is one clock |
+| rst_n | in | 1.2 V | asynchronous reset, active low |
+| load | in | 1.2 V | takes code at the rising clock edge |
+| code9..code0 | in | 1.2 V | code, binary |
+| busy | out | 1.2 V | high while a loaded code has not reached vout |
+| vdd | supply | | 3.0-3.6 V |
+| vddl | supply | | 1.08-1.32 V |
+| vss | ground | | |
+
+## Operation
+
+After reset the sequencer waits 64 clocks for the bias, then converts code 0 by itself. Until that first
+word is held, and whenever vddl is below about 0.8 V, every capacitor is shorted, every amplifier runs at
+unity and vout follows vlo (0.5 V). A load when idle is held 28 to 30 clocks later. A load during a frame
+restarts it unless the frame has reached its two hold phases, in which case the new frame follows at once;
+the last load wins. With no load, the stored code is converted again after 512 idle clocks; busy stays low.
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
