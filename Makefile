@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases tests signoff test sim lock clean
+.PHONY: all rtl seq-cases tests signoff test sim dnl lock clean
 
 all: rtl
 
@@ -39,6 +39,11 @@ test: tests signoff
 # one bench at one corner while designing: make sim BENCH=convert CORNER=tt
 sim: rtl
 	signoff sim signoff/maecid.toml $(BENCH) --corner $(CORNER)
+
+# the dnl bench at every corner and mismatch sample, kept out of the sign-off run for its length;
+# the table lands in build/signoff/dnl.sim.dnl/spec/table.md
+dnl: rtl
+	signoff sim sweeps/dnl.toml dnl
 
 # refresh the committed copy of the locked limits (never run by CI)
 lock:

@@ -72,23 +72,21 @@ def vector_lines(codes, name):
     return lines
 
 
-# settle: (edge, code) loads; full-scale changes when idle, each followed by a repeat of the same code,
-# whose held level is the final value, then a load that meets a running frame in H (the longest wait);
-# loads early and midway in a frame restart it, which benches/seq_cases.sv checks
+# settle: (edge, code) loads. The first word (0) and the repeat of 1023 give the final values, since a
+# residue that a word leaves for the next one shows only against a repeated conversion. The rise starts
+# from idle; the fall is loaded while the repeat is in H, which makes it wait longest. Loads early and
+# midway in a frame restart it, which benches/seq_cases.sv checks.
 SETTLE = [
     (WAIT_LOAD, 0),
-    (10.55e-6, 1023),               # up, idle
-    (13.55e-6, 1023),               # repeat: final of 1023
-    (16.55e-6, 0),                  # down, idle
-    (19.55e-6, 0),                  # repeat: final of 0
-    (22.55e-6, 1023),               # starts a frame ...
-    (25.15e-6, 0),                  # ... which is in H when 0 is loaded: down right after H
+    (10.55e-6, 1023),               # up, from idle
+    (13.55e-6, 1023),               # repeat: final of 1023 ...
+    (16.15e-6, 0),                  # ... loaded in its H: down right after H
 ]
-SETTLE_STOP = 28.6e-6
+SETTLE_STOP = 19.6e-6
 # (load edge, code) of each change the row judges; the pins change 40 ns before the edge
-SETTLE_CHANGES = [(10.55e-6, 1023), (16.55e-6, 0), (25.15e-6, 0)]
-# held levels of the repeats: the final values
-SETTLE_FINAL = {1023: (19.2e-6, 19.4e-6), 0: (25.2e-6, 25.4e-6)}
+SETTLE_CHANGES = [(10.55e-6, 1023), (16.15e-6, 0)]
+# held levels of the first word and of the repeat: the final values
+SETTLE_FINAL = {0: (10.3e-6, 10.5e-6), 1023: (16.75e-6, 16.95e-6)}
 SETTLE_DELAY = 3.2e-6
 
 

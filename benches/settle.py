@@ -1,7 +1,7 @@
 """settle: held output against its final value 3.2 us after each full-scale code change, both directions.
 
-The final value of a code is the held level of a repeated conversion of that code, so a residue that a
-word leaves for the next one shows. One change is a load that meets a running frame in H.
+The final value of a code is the held level of another conversion of that code, so a residue that a
+word leaves for the next one shows. The fall is loaded while a frame is in H, the longest wait.
 """
 
 import os
