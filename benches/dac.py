@@ -10,11 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import measure  # noqa: E402
 
 CLOCK = 100e-9
-# rising clock edges fall at 50 ns + k x 100 ns; reset is released at 1 us, the bias wait takes 64 clocks
-# (an Icarus run of rtl/maecid_seq.sv with this schedule gives the flips: 10.20 us, then edge + 2.95 us)
-WAIT_LOAD = 2.05e-6      # a load seen during the bias wait is the first word, held from 10.20 us
-FIRST_FLIP = 10.2e-6
-NEXT_LOAD = 10.55e-6     # later loads every 30 clocks, each held 2.95 us after its edge
+# rising clock edges fall at 50 ns + k x 100 ns; reset is released at 2 us, the bias wait takes 64 clocks
+# (an Icarus run of rtl/maecid_seq.sv with this schedule gives the flips: 11.20 us, then edge + 2.95 us)
+WAIT_LOAD = 3.05e-6      # a load seen during the bias wait is the first word, held from 11.20 us
+FIRST_FLIP = 11.2e-6
+NEXT_LOAD = 11.55e-6     # later loads every 30 clocks, each held 2.95 us after its edge
 SPACING = 3.0e-6
 FLIP_DELAY = 2.95e-6
 WINDOW = 200e-9
@@ -78,15 +78,15 @@ def vector_lines(codes, name):
 # midway in a frame restart it, which benches/seq_cases.sv checks.
 SETTLE = [
     (WAIT_LOAD, 0),
-    (10.55e-6, 1023),               # up, from idle
-    (13.55e-6, 1023),               # repeat: final of 1023 ...
-    (16.15e-6, 0),                  # ... loaded in its H: down right after H
+    (11.55e-6, 1023),               # up, from idle
+    (14.55e-6, 1023),               # repeat: final of 1023 ...
+    (17.15e-6, 0),                  # ... loaded in its H: down right after H
 ]
-SETTLE_STOP = 19.6e-6
+SETTLE_STOP = 20.6e-6
 # (load edge, code) of each change the row judges; the pins change 40 ns before the edge
-SETTLE_CHANGES = [(10.55e-6, 1023), (16.15e-6, 0)]
+SETTLE_CHANGES = [(11.55e-6, 1023), (17.15e-6, 0)]
 # held levels of the first word and of the repeat: the final values
-SETTLE_FINAL = {0: (10.3e-6, 10.5e-6), 1023: (16.75e-6, 16.95e-6)}
+SETTLE_FINAL = {0: (11.3e-6, 11.5e-6), 1023: (17.75e-6, 17.95e-6)}
 SETTLE_DELAY = 3.2e-6
 
 

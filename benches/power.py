@@ -4,11 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import measure  # noqa: E402
 
-# the word loaded during the bias wait is converted from 7.45 us to 10.15 us
-FRAME = (7.5e-6, 10.1e-6)
+# the word loaded during the bias wait is converted from 8.45 us to 11.15 us
+FRAME = (8.5e-6, 11.1e-6)
 
 
 def main():
