@@ -42,10 +42,30 @@ accuracy rows are not met. The results table says which.
 
 ## Results
 
-Every figure comes from `signoff sim signoff/maecid.toml BENCH --corner CORNER` (or `signoff run`) at the
-commit named, on the schematic with estimated wire loads; nothing is extracted yet.
+Circuit at commit cf23ca1 (the last change to `spice/` and `rtl/maecid_seq.sv`'s behaviour), benches at the
+commit given; every figure is the schematic's, with estimated wire loads; nothing is extracted.
 
-RESULTS_TABLE
+| row | limit | figure | where | run |
+|---|---|---|---|---|
+| convert_typical | <= 8 LSB | missed: held output 0.02-0.09 V for codes 0-1023 (error up to 1269 LSB) | tt | `signoff run signoff/maecid.toml`, 1ba94b2 (levels read from its convert waveform) |
+| convert | <= 8 LSB | missed, as above | every corner | as above |
+| zero | +-15 mV | missed: -410 mV (tt), -304 mV (ss_hot) | tt, ss_hot | `signoff run`, 1ba94b2 (tt); `signoff sim ... zero --corner ss_hot`, 302b301 |
+| zero_mismatch | +-15 mV | missed: -411 mV to +2.2 V over the samples that finished | tt | `signoff run`, 1ba94b2 |
+| dnl, dnl_mismatch | <= 0.5 LSB | not in the sign-off run (`make dnl`); not recorded | | |
+| dnl_worst (project) | <= 0.5 LSB | DNL_WORST_FIGURE | tt | `signoff sim ... dnl_worst --corner tt`, 302b301 |
+| settle | <= 0.5 LSB | SETTLE_FIGURE | tt | `signoff sim ... settle --corner tt`, 302b301 |
+| droop | <= 0.5 LSB | met: 0.0029-0.0032 LSB in 100 us at 110 C | every corner | `signoff run`, 1ba94b2 |
+| power | <= 10 mW | met: 9.45 mW (9.45 from vdd, 0.002 from vddl) | tt | `signoff sim ... power --corner tt`, a3f4a0c |
+| unit_skew | <= 0.1 % | missed: 0.40-0.45 % | every corner | `signoff run`, 1ba94b2 |
+| unit_drawn | <= 0.1 % | no layout; schematic 0.069-0.131 % (missed at ss_cold, ss_hot) | every corner | `signoff run`, 1ba94b2 |
+| pm_ota | >= 45 deg | met: 60.3-66.0 deg | every corner | `signoff sim ... stability`, a3f4a0c |
+| pm_integrator | >= 45 deg | met: 75.9-76.5 deg | every corner | as above |
+| pm_buffer | >= 45 deg | missed: 44.9 deg at ff_cold (follower of vlo), 49.1-58.9 elsewhere | every corner | as above |
+| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.16-0.36 us | every corner | `signoff sim ... startup --corner C`, f38a353 |
+| powerup (project) | <= 50 mV | met: 9.1-23.5 mV | every corner | `signoff sim ... powerup --corner C`, a3f4a0c |
+| drivers_blank (project) | >= 5 ns | met: 5.8-13.3 ns | every corner | `signoff sim ... drivers --corner C`, cf23ca1 |
+| sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, d2c4af0 |
+| inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
 
 ## Running it
 
