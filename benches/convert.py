@@ -21,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.post("convert", main)

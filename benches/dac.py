@@ -49,6 +49,15 @@ def windows(codes):
     return [(end - WINDOW, end) for end in ends]
 
 
+def post(name, main):
+    """Run a post script's main; a measurement that cannot be made stops it with exit 1."""
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError, IndexError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def held_levels(wave, codes):
     """Held output of each code, in volts."""
     levels = {}

@@ -28,8 +28,4 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1])
-    except (measure.MeasureError, KeyError, IndexError) as error:
-        print(f"dnl: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.post("dnl", lambda: main(sys.argv[1]))

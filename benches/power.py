@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
 from tools import measure  # noqa: E402
 
 # the word loaded during the bias wait is converted from 8.45 us to 11.15 us
@@ -21,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.post("power", main)

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
 from tools import measure  # noqa: E402
 
 PRESET = (4e-6, 19.1e-6)
@@ -29,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.post("powerup", main)

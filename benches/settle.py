@@ -30,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.post("settle", main)

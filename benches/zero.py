@@ -17,8 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"zero: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.post("zero", main)
