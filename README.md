@@ -52,8 +52,8 @@ commit given; every figure is the schematic's, with estimated wire loads; nothin
 | zero | +-15 mV | missed: -410 mV (tt), -304 mV (ss_hot) | tt, ss_hot | `signoff run`, 1ba94b2 (tt); `signoff sim ... zero --corner ss_hot`, 302b301 |
 | zero_mismatch | +-15 mV | missed: -411 mV to +2.2 V over the samples that finished | tt | `signoff run`, 1ba94b2 |
 | dnl, dnl_mismatch | <= 0.5 LSB | not in the sign-off run (`make dnl`); not recorded | | |
-| dnl_worst (project) | <= 0.5 LSB | DNL_WORST_FIGURE | tt | `signoff sim ... dnl_worst --corner tt`, 302b301 |
-| settle | <= 0.5 LSB | SETTLE_FIGURE | tt | `signoff sim ... settle --corner tt`, 302b301 |
+| dnl_worst (project) | <= 0.5 LSB | not recorded yet (its first runs stopped on a bench stop-time error, since fixed) | | |
+| settle | <= 0.5 LSB | missed: 23.6 LSB up, 35.5 LSB down (tt); 12.6 and 26.5 LSB (ff_cold) | tt, ff_cold | `signoff sim ... settle --corner C` at a3f4a0c (reset at 1 us), levels read from its waveform |
 | droop | <= 0.5 LSB | met: 0.0029-0.0032 LSB in 100 us at 110 C | every corner | `signoff run`, 1ba94b2 |
 | power | <= 10 mW | met: 9.45 mW (9.45 from vdd, 0.002 from vddl) | tt | `signoff sim ... power --corner tt`, a3f4a0c |
 | unit_skew | <= 0.1 % | missed: 0.40-0.45 % | every corner | `signoff run`, 1ba94b2 |

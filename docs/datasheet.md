@@ -34,4 +34,19 @@ the last load wins. With no load, the stored code is converted again after 512 i
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Schematic, with estimated wire loads, circuit at commit cf23ca1; the runs are those of the README's
+results table, where each figure names its command and commit.
+
+| parameter | condition | value |
+|---|---|---|
+| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 9.45 mW (9.45 from vdd) |
+| held-output drift | 100 us, 110 C | 0.003 LSB |
+| bias start-up | after a 100 ns supply ramp reaches 90 % | 0.16-0.36 us |
+| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 24 mV |
+| break-before-make window | every corner | 5.8-13.3 ns |
+| load to held output | idle | 2.95 us (28 to 30 clocks) |
+| load to held output | load while the frame is in its hold phases | 3.05 us |
+| code-0 output | 27 C | 0.09 V (target 0.5 V): not yet working, see the README |
+
+The conversion itself does not yet meet its rows: every code is held near the low rail. Until it does,
+this page describes the interface and the blocks that work.
