@@ -47,8 +47,8 @@ commit given; every figure is the schematic's, with estimated wire loads; nothin
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| convert_typical | <= 8 LSB | missed: held output 0.02-0.09 V for codes 0-1023 (error up to 1269 LSB) | tt | `signoff run signoff/maecid.toml`, 1ba94b2 (levels read from its convert waveform) |
-| convert | <= 8 LSB | missed, as above | every corner | as above |
+| convert_typical | <= 8 LSB | missed: 1269 LSB; codes 0-1023 held at 0.09, 0.065, 0.020, 0.020, 0.020 V | tt | `bash .ci/run` on a clean clone (`signoff run signoff/maecid.toml`), 84f3bbd |
+| convert | <= 8 LSB | missed: 1270 LSB (ff_cold), 465 LSB (ss_hot: 0.20, 0.13, 0.63, 1.09, 1.65 V, about the right slope under a -0.87 V offset) | ff_cold, ss_hot | as above |
 | zero | +-15 mV | missed: -410 mV (tt), -304 mV (ss_hot) | tt, ss_hot | `signoff run`, 1ba94b2 (tt); `signoff sim ... zero --corner ss_hot`, 302b301 |
 | zero_mismatch | +-15 mV | missed: -411 mV to +2.2 V over the samples that finished | tt | `signoff run`, 1ba94b2 |
 | dnl, dnl_mismatch | <= 0.5 LSB | not in the sign-off run (`make dnl`); not recorded | | |
