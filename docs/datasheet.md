@@ -44,8 +44,8 @@ results table, where each figure names its command and commit.
 | bias start-up | after a 100 ns supply ramp reaches 90 % | 0.16-0.36 us |
 | vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 24 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
-| load to held output | idle | 2.95 us (28 to 30 clocks) |
-| load to held output | load while the frame is in its hold phases | 3.05 us |
+| load to held output | idle | 2.95 us (28 to 30 clocks; Icarus run of rtl/maecid_seq.sv with the settle schedule, and `make seq-cases`, at d2c4af0) |
+| load to held output | load while the frame is in its hold phases | 3.05 us (same runs) |
 | code-0 output | 27 C | 0.09 V (target 0.5 V): not yet working, see the README |
 
 The conversion itself does not yet meet its rows: every code is held near the low rail. Until it does,
