@@ -14,6 +14,10 @@ xload2_slow load2_slow load2_slow 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8
 xload3_slow load3_slow load3_slow 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xload4_slow load4_slow load4_slow 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
+* leakage that holds the core off, as silicon may: only the start-up device can lift it
+rleak_p_slow supply_slow xslow.ptat_gate_p 10meg
+rleak_n_slow xslow.ptat_gate_n 0 10meg
+
 * fast copy, 100 ns ramp from 10 us
 vfast source_fast 0 pwl(0 0 10u 0 10.1u {vdd})
 rfast source_fast supply_fast 10
@@ -23,6 +27,8 @@ xload1_fast load1_fast load1_fast 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8
 xload2_fast ota2_fast ota2_fast 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xload3_fast int_fast int_fast 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xload4_fast buf_fast buf_fast 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+rleak_p_fast supply_fast xfast.ptat_gate_p 10meg
+rleak_n_fast xfast.ptat_gate_n 0 10meg
 
 .control
 tran 10n 1110u 0 50n

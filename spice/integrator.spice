@@ -7,11 +7,11 @@ xamp vcm s vint ib vdd vss amp2
 xcy y1 y2 cap_cmim w=73u l=73u          ; 8 pF: lsb = q_r / cy, beta 0.2 with c1..c4 in t4
 
 * cy in feedback, dumped, or integrator at unity
-xi1 y1 vint i i_b vdd vss tg wn=4u wp=8u       ; on the moving plate: its junctions are radix error
-xi2 y2 s i i_b vdd vss tg wn=16u wp=32u        ; y2 stays near vcm, so this one can be wide
-xd1 y1 a d d_b vdd vss tg wn=4u wp=8u       ; up to 8 pC each way in z; equal on a and b
-xd2 y2 b d d_b vdd vss tg wn=4u wp=8u
-xir vint s ir ir_b vdd vss tg wn=4u wp=8u
+xi1 y1 vint i i_b vdd vss tg wn=4u wp=10u       ; on the moving plate: its junctions are radix error
+xi2 y2 s i i_b vdd vss tg wn=8u wp=20u        ; y2 stays near vcm, so this one can be wide
+xd1 y1 a d d_b vdd vss tg wn=4u wp=10u       ; up to 8 pC each way in z; equal on a and b
+xd2 y2 b d d_b vdd vss tg wn=4u wp=10u
+xir vint s ir ir_b vdd vss tg wn=4u wp=10u
 
 * wire load estimate
 cw_y1 y1 vss 5f

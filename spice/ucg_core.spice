@@ -30,26 +30,26 @@ xc3 far3 near3 cap_cmim w={73u*sqrt(scale3)} l={73u*sqrt(scale3)}
 xc4 far4 near4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
 
 * loop-hold: the OTA follows its own input
-xha a o1 ha ha_b vdd vss tg wn=8u wp=16u   ; carries the Cy dump in Z and the transfer charge
-xhb b o2 hb hb_b vdd vss tg wn=8u wp=16u
+xha a o1 ha ha_b vdd vss tg wn=8u wp=20u   ; carries the Cy dump in Z and the transfer charge
+xhb b o2 hb hb_b vdd vss tg wn=8u wp=20u
 
 * a side: near plate to a, far plate to o1 (receiver, chain end) or to s (transfer)
-xn1 near1 a n1 n1_b vdd vss tg wn=8u wp=16u   ; transfer and chain path, on a: equal on b
-xn2 near2 a n2 n2_b vdd vss tg wn=8u wp=16u
-xf1 far1 o1 f1 f1_b vdd vss tg wn=2u wp=4u     ; far plate: its junctions ride on every a-side unit
-xf2 far2 o1 f2 f2_b vdd vss tg wn=2u wp=4u
-xt1 far1 s t t_b vdd vss tg wn=4u wp=8u
-xt2 far2 s t t_b vdd vss tg wn=4u wp=8u
-xch1 far1 near2 ch ch_b vdd vss tg wn=4u wp=8u
+xn1 near1 a n1 n1_b vdd vss tg wn=8u wp=20u   ; transfer and chain path, on a: equal on b
+xn2 near2 a n2 n2_b vdd vss tg wn=8u wp=20u
+xf1 far1 o1 f1 f1_b vdd vss tg wn=4u wp=10u     ; far plate: its junctions ride on every a-side unit
+xf2 far2 o1 f2 f2_b vdd vss tg wn=4u wp=10u
+xt1 far1 s t t_b vdd vss tg wn=8u wp=20u
+xt2 far2 s t t_b vdd vss tg wn=8u wp=20u
+xch1 far1 near2 ch ch_b vdd vss tg wn=4u wp=10u
 
 * b side: near plate to b or to s (transfer), far plate to o2
-xn3 near3 b n3 n3_b vdd vss tg wn=8u wp=16u
-xn4 near4 b n4 n4_b vdd vss tg wn=8u wp=16u
-xf3 far3 o2 f3 f3_b vdd vss tg wn=8u wp=16u    ; b-side far plates never reach s
-xf4 far4 o2 f4 f4_b vdd vss tg wn=8u wp=16u
-xt3 near3 s t t_b vdd vss tg wn=8u wp=16u
-xt4 near4 s t t_b vdd vss tg wn=8u wp=16u
-xch2 far3 near4 ch ch_b vdd vss tg wn=4u wp=8u
+xn3 near3 b n3 n3_b vdd vss tg wn=8u wp=20u
+xn4 near4 b n4 n4_b vdd vss tg wn=8u wp=20u
+xf3 far3 o2 f3 f3_b vdd vss tg wn=4u wp=10u    ; b-side far plates never reach s
+xf4 far4 o2 f4 f4_b vdd vss tg wn=4u wp=10u
+xt3 near3 s t t_b vdd vss tg wn=8u wp=20u
+xt4 near4 s t t_b vdd vss tg wn=8u wp=20u
+xch2 far3 near4 ch ch_b vdd vss tg wn=4u wp=10u
 
 * wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
 cw_n1 near1 vss {37f*scale1}

@@ -11,12 +11,16 @@ if str(ROOT) not in sys.path:
 
 from tools.measure import (  # noqa: E402
     MeasureError,
+    circulation_fit,
     code_errors_lsb,
+    digit_residuals,
+    frame_starts,
     dnl_lsb,
     drift_lsb,
     endpoint_lsb,
     held_level,
     read_wrdata,
+    rising_edges,
     sample,
     settle_error_lsb,
     unit_spread_pct,
@@ -652,3 +656,142 @@ def test_staircase_window_on_the_wrong_edge_is_seen():
     # a window over the transition of code 512 reads part of code 511 and the glitch
     early = held_level(time, values, 512 * SLOT, 512 * SLOT + 0.2e-6)
     assert early == pytest.approx(levels[512] + 4.4375 * LSB, abs=TIGHT)
+
+
+# ledger: rising_edges, frame_starts, circulation_fit, digit_residuals
+
+PERIOD = 100e-9
+
+
+def feedback_control(frames, stop, delay=8e-9, high=3.3):
+    """The integrator's feedback control for frames starting at the given clock edges.
+
+    Low before the first frame and in Z1, Z2 and each C; high elsewhere, rising delay after its edge.
+    """
+    low = []
+    for start in frames:
+        low.append((start, start + 2 * PERIOD))
+        low += [(start + (5 + 5 * k) * PERIOD, start + (6 + 5 * k) * PERIOD) for k in range(4)]
+    time = np.arange(0.0, stop, 1e-9)
+    values = np.full_like(time, high)
+    values[time < frames[0] + delay] = 0.0
+    for begin, end in low:
+        values[(time >= begin + 2e-9) & (time < end + delay)] = 0.0
+    return time, values
+
+
+def test_rising_edges_interpolate_each_crossing():
+    time = np.linspace(0.0, 1.0, 11)
+    values = np.array([0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0.0])
+    assert rising_edges(time, values, 0.5).tolist() == pytest.approx([0.15, 0.55], abs=TIGHT)
+    assert rising_edges(time, values, 0.25).tolist() == pytest.approx([0.125, 0.525], abs=TIGHT)
+    assert rising_edges(time, -values, -0.5).tolist() == pytest.approx([0.35, 0.85], abs=TIGHT)
+
+
+def test_frame_starts_known_edges():
+    frames = [1.25e-6, 4.55e-6]
+    time, control = feedback_control(frames, 8e-6)
+    assert frame_starts(time, control, 1.65, PERIOD, 50e-9) == pytest.approx(frames, abs=1e-12)
+
+
+def test_frame_starts_reads_the_clock_edge_before_a_late_rise():
+    frames = [1.25e-6]
+    time, control = feedback_control(frames, 4e-6, delay=60e-9)
+    assert frame_starts(time, control, 1.65, PERIOD, 50e-9) == pytest.approx(frames, abs=1e-12)
+
+
+def test_frame_starts_rejects_a_missing_circulation():
+    time, control = feedback_control([1.25e-6], 4e-6)
+    # hold the control low through the third T4, as a frame cut short would
+    control[(time > 1.25e-6 + 15 * PERIOD) & (time < 1.25e-6 + 17.5 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError, match="no T4"):
+        frame_starts(time, control, 1.65, PERIOD, 50e-9)
+
+
+def test_frame_starts_rejects_garbled_control():
+    time, control = feedback_control([1.25e-6], 4e-6)
+    control[100] = math.nan
+    with pytest.raises(MeasureError):
+        frame_starts(time, control, 1.65, PERIOD, 50e-9)
+
+
+def test_circulation_fit_known_constant_and_radix_error():
+    before = np.array([0.001, -0.003, 0.01, 0.2, -0.4])
+    after = 4 * (1 - 2e-3) * before + 5e-4
+    constant, eps = circulation_fit(before, after)
+    assert constant == pytest.approx(5e-4, abs=1e-12)
+    assert eps == pytest.approx(2e-3, abs=1e-12)
+
+
+def test_circulation_fit_sign_and_scale():
+    before = np.array([0.0, 0.1, -0.2])
+    constant, eps = circulation_fit(before, 4 * (1 + 1e-3) * before - 3e-4)
+    assert constant == pytest.approx(-3e-4, abs=1e-12)
+    assert eps == pytest.approx(-1e-3, abs=1e-12)
+    constant, eps = circulation_fit(before, 2 * 4 * (1 + 1e-3) * before - 3e-4)
+    assert eps == pytest.approx(-1.002, abs=1e-9)
+
+
+def test_circulation_fit_order_does_not_matter():
+    before = np.array([0.02, -0.1, 0.3, 0.0])
+    after = 4 * (1 - 5e-4) * before + 1e-4 + np.array([1e-6, -2e-6, 0.0, 3e-6])
+    forward = circulation_fit(before, after)
+    backward = circulation_fit(before[::-1], after[::-1])
+    assert forward == pytest.approx(backward, abs=1e-15)
+
+
+@pytest.mark.parametrize("before, after", [
+    ([0.1], [0.4]),
+    ([0.1, 0.1], [0.4, 0.4]),
+    ([0.1, 0.2], [0.4]),
+    ([0.1, math.nan], [0.4, 0.8]),
+    (["0.1", "0.2"], [0.4, 0.8]),
+])
+def test_circulation_fit_rejects(before, after):
+    with pytest.raises(MeasureError):
+        circulation_fit(before, after)
+
+
+def test_digit_residuals_known_unit_and_departures():
+    null = np.array([1e-4, -2e-3, 5e-5, 0.0, 3e-4])
+    digits = np.array([1, 2, 0, -1, -2])
+    word = null + digits * 1.953e-3
+    word[1] += 4e-6
+    unit, residuals = digit_residuals(word, null, digits)
+    assert unit == pytest.approx(1.953e-3 + 8e-6 / 10, abs=1e-12)
+    assert residuals[1] == pytest.approx(4e-6 - 2 * 8e-7, abs=1e-12)
+    assert residuals[2] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_digit_residuals_zero_digit_keeps_its_whole_difference():
+    digits = [1, 0, -1]
+    unit, residuals = digit_residuals([2e-3, 7e-6, -2e-3], [0.0, 0.0, 0.0], digits)
+    assert unit == pytest.approx(2e-3, abs=1e-15)
+    assert residuals[1] == pytest.approx(7e-6, abs=1e-15)
+
+
+def test_digit_residuals_sign_of_the_unit_follows_the_steps():
+    unit, _ = digit_residuals([-2e-3, -4e-3], [0.0, 0.0], [1, 2])
+    assert unit == pytest.approx(-2e-3, abs=1e-15)
+
+
+def test_digit_residual_worst_in_both_orders():
+    digits = np.array([1, 2, -1, -2])
+    null = np.zeros(4)
+    word = digits * 2e-3 + np.array([3e-6, 0.0, -5e-6, 0.0])
+    _, forward = digit_residuals(word, null, digits)
+    _, backward = digit_residuals(word[::-1], null[::-1], digits[::-1])
+    assert worst(forward)[1] == pytest.approx(worst(backward)[1], abs=1e-15)
+    assert worst(forward)[1] == pytest.approx(5e-6 + 2e-6 / 10 * 0, abs=1e-6)
+
+
+@pytest.mark.parametrize("word, null, digits", [
+    ([1e-3, 2e-3], [0.0, 0.0], [0, 0]),
+    ([1e-3, 2e-3], [0.0], [1, 2]),
+    ([1e-3, math.inf], [0.0, 0.0], [1, 2]),
+    ([1e-3, 2e-3], [0.0, 0.0], [1, 1.5]),
+    ([1e-3, -1e-3], [0.0, 0.0], [1, 1]),
+])
+def test_digit_residuals_rejects(word, null, digits):
+    with pytest.raises(MeasureError):
+        digit_residuals(word, null, digits)

@@ -288,3 +288,84 @@ def drift_lsb(time, values, instants, lsb):
         raise MeasureError("instants must increase")
     levels = sample(time, values, instants)
     return float(np.max(np.abs(levels - levels[0])) / lsb)
+
+
+def rising_edges(time, values, threshold):
+    """Instants at which the waveform crosses threshold going up, linearly interpolated."""
+    time, values = _waveform(time, values)
+    threshold = _scalar(threshold, "threshold")
+    above = values > threshold
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    low, high = values[starts], values[starts + 1]
+    return time[starts] + (threshold - low) / (high - low) * (time[starts + 1] - time[starts])
+
+
+def circulation_fit(before, after, radix=4):
+    """Constant and radix error of the x4 circulations, from the running sum before and after each.
+
+    Sums are taken against the integrator's empty level; after = radix (1 - eps) before + constant.
+    Returns (constant, eps) by least squares over every circulation given.
+    """
+    before = _array(before, "sums before")
+    after = _array(after, "sums after")
+    if before.size != after.size:
+        raise MeasureError(f"{before.size} sums before, {after.size} after")
+    if before.size < 2:
+        raise MeasureError("at least two circulations are needed")
+    if np.ptp(before) <= 1e-9 * max(1.0, float(np.max(np.abs(before)))):
+        raise MeasureError("every circulation starts from the same sum: the radix error is not observable")
+    radix = _positive(radix, "radix")
+    excess = after - radix * before
+    matrix = np.column_stack([np.ones_like(before), -radix * before])
+    (constant, eps), *_ = np.linalg.lstsq(matrix, excess, rcond=None)
+    return float(constant), float(eps)
+
+
+def digit_residuals(word_steps, null_steps, digits):
+    """Unit step and each digit's departure from it, from a word's digit steps against the null word's.
+
+    A digit step is the change over its U1, U2 and Td; the null word's step is the idle charge of the
+    same events. Returns (unit, residuals), the unit fitted by least squares over the digits that are not
+    zero, residuals[j] = word - null - digit x unit (a zero digit's residual is its whole difference).
+    """
+    word_steps = _array(word_steps, "word steps")
+    null_steps = _array(null_steps, "null steps")
+    digits = _array(digits, "digits")
+    if not (word_steps.size == null_steps.size == digits.size):
+        raise MeasureError(f"{word_steps.size} word steps, {null_steps.size} null steps, {digits.size} digits")
+    if np.any(digits != np.round(digits)):
+        raise MeasureError(f"digits must be whole numbers: {digits.tolist()}")
+    if not np.any(digits):
+        raise MeasureError("every digit is zero: no unit to fit")
+    difference = word_steps - null_steps
+    unit = float(np.dot(digits, difference) / np.dot(digits, digits))
+    if unit == 0:
+        raise MeasureError("the fitted unit is zero")
+    return unit, difference - digits * unit
+
+
+def frame_starts(time, control, threshold, period, first_edge, circulations=4):
+    """Clock edges that start each conversion frame, found from the integrator's feedback control.
+
+    The control is low through the two Z phases and high from the first digit's U1; it then drops for
+    one phase (C) before each circulation's T4, every five phases. A rise after more than 1.75 low phases
+    (or after a low start) starts a frame two clock periods earlier; the T4 rises that follow are checked.
+    """
+    time, control = _waveform(time, control)
+    period = _positive(period, "period")
+    first_edge = _scalar(first_edge, "first edge")
+    rises = rising_edges(time, control, threshold)
+    falls = rising_edges(time, -control, -_scalar(threshold, "threshold"))
+    starts = []
+    for rise in rises:
+        earlier = falls[falls < rise]
+        low_since = earlier[-1] if earlier.size else time[0]
+        if rise - low_since < 1.75 * period:
+            continue
+        edge = first_edge + math.floor((rise - first_edge) / period) * period
+        for k in range(circulations):
+            expected = edge + (4 + 5 * k) * period
+            if not np.any((rises >= expected) & (rises < expected + period)):
+                raise MeasureError(f"frame from {edge - 2 * period!r}: no T4 in the clock period from {expected!r}")
+        starts.append(edge - 2 * period)
+    return starts
