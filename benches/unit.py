@@ -8,15 +8,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.measure import MeasureError, held_level, read_wrdata, sample, unit_spread_pct  # noqa: E402
+from tools.measure import (  # noqa: E402
+    MeasureError, held_level, read_wrdata, rising_edges, sample, unit_spread_pct)
 
 NAMES = ["v(vint)", "v(vs_hi)", "v(vs_lo)", "v(t)", "v(cy_ramp)", "i(vcy)", "i(vidd)"]
 # the deck's order of units: C1 +, C1 -, C2 +, C2 -, C3 +, C3 -, C4 +, C4 -
 UNITS = 8
 # copy of cy: its ramp runs from 100 ns to 900 ns
 RAMP_WINDOW = (300e-9, 800e-9)
-# vint is averaged over the last 23 ns of a transfer, ending 2 ns before t opens
-LEVEL_WINDOW = (25e-9, 2e-9)
+# vint is averaged over 20 ns ending 2 ns before t opens (the level a unit starts from) and over 20 ns
+# ending 98 ns after t closes again (the level the dac reads at the end of its 100 ns transfer)
+LEVEL_WINDOW = (22e-9, 2e-9)
+READ_AFTER_CLOSE = (78e-9, 98e-9)
 # vint rests near vcm, 1.5 V, and moves a few mV a unit
 VINT_RANGE = (1.0, 2.0)
 
@@ -54,15 +57,21 @@ def measure(run):
         raise MeasureError(f"units are not evenly spaced: {periods}")
     before, after = LEVEL_WINDOW
 
-    levels = [held_level(time, data["v(vint)"], edge - before, edge - after)
-              for edge in [*edges, edges[-1] + period]]
+    closes = rising_edges(time, enable, np.max(enable) / 2)
+    starts = [held_level(time, data["v(vint)"], edge - before, edge - after) for edge in edges]
     low, high = VINT_RANGE
-    for edge, level in zip(edges, levels):
+    for edge, level in zip(edges, starts):
         if not low < level < high:
             raise MeasureError(
                 f"vint sits at {level:.4f} V before the unit at {edge * 1e9:.0f} ns, outside"
                 f" {low}-{high} V: the integrator is not holding its summing node")
-    steps = list(np.diff(levels))
+    steps = []
+    for edge, level in zip(edges, starts):
+        later = closes[closes > edge]
+        if later.size == 0:
+            raise MeasureError(f"t never closes after the unit that starts at {edge * 1e9:.0f} ns")
+        begin, end = READ_AFTER_CLOSE
+        steps.append(held_level(time, data["v(vint)"], later[0] + begin, later[0] + end) - level)
 
     charges = []
     for capacitor in range(4):
