@@ -1,4 +1,5 @@
-* ota_fc: open-loop gain, gbw into 4 pF, phase margin at beta = 1 with 2 pF, output swing, supply current
+* ota_fc: open-loop gain, gbw into 4 pF, loop gain at beta = 1 and in the core's switched configurations, output swing, supply current
+.include spice/tg.spice
 .include spice/ota_fc.spice
 
 vss vss 0 0
@@ -21,6 +22,60 @@ vinject inn_follow out_follow dc 0 ac 1
 iinject 0 inn_follow dc 0 ac 0
 cload_follow out_follow 0 2p
 
+* switched configurations, each loop broken at inn by double injection; the gate's own capacitance
+* is comparable to the network's at a, so a voltage injection alone reads the margin about 7 deg high
+von on 0 {vdd}
+voff off 0 0
+
+* loop-hold: out to a through the hold gate, cx on a
+vdd_hold vdd_hold 0 {vdd}
+ibias_hold 0 ib_hold dc 10u
+xhold cm inn_hold out_hold ib_hold vdd_hold vss ota_fc
+xhold_gate a_hold out_hold on off vdd_hold vss tg wn=8u wp=16u
+xhold_cx a_hold 0 cap_cmim w=36.5u l=36.5u
+vinject_hold inn_hold a_hold dc 0 ac 1
+iinject_hold 0 inn_hold dc 0 ac 0
+
+* loop-hold in z, cy dumped onto a as well
+vdd_zero vdd_zero 0 {vdd}
+ibias_zero 0 ib_zero dc 10u
+xzero cm inn_zero out_zero ib_zero vdd_zero vss ota_fc
+xzero_gate a_zero out_zero on off vdd_zero vss tg wn=8u wp=16u
+xzero_cx a_zero 0 cap_cmim w=36.5u l=36.5u
+xzero_dump a_zero y_zero on off vdd_zero vss tg wn=4u wp=8u
+xzero_cy y_zero 0 cap_cmim w=73u l=73u
+vinject_zero inn_zero a_zero dc 0 ac 1
+iinject_zero 0 inn_zero dc 0 ac 0
+
+* receiver: one storage capacitor from out to a, cx on a
+vdd_receive vdd_receive 0 {vdd}
+ibias_receive 0 ib_receive dc 10u
+xreceive cm inn_receive out_receive ib_receive vdd_receive vss ota_fc
+xreceive_cx a_receive 0 cap_cmim w=36.5u l=36.5u
+xreceive_near a_receive near_receive on off vdd_receive vss tg wn=8u wp=16u
+xreceive_c far_receive near_receive cap_cmim w=73u l=73u
+xreceive_far far_receive out_receive on off vdd_receive vss tg wn=2u wp=4u
+rreceive out_receive a_receive 1g
+vinject_receive inn_receive a_receive dc 0 ac 1
+iinject_receive 0 inn_receive dc 0 ac 0
+
+* chain: c1-c2 in series from out to a, cx and cy on a
+vdd_chain vdd_chain 0 {vdd}
+ibias_chain 0 ib_chain dc 10u
+xchain cm inn_chain out_chain ib_chain vdd_chain vss ota_fc
+xchain_cx a_chain 0 cap_cmim w=36.5u l=36.5u
+xchain_dump a_chain y_chain on off vdd_chain vss tg wn=4u wp=8u
+xchain_cy y_chain 0 cap_cmim w=73u l=73u
+xchain_near a_chain near_2 on off vdd_chain vss tg wn=8u wp=16u
+xchain_c2 far_2 near_2 cap_cmim w=73u l=73u
+xchain_link far_2 near_1 on off vdd_chain vss tg wn=4u wp=8u
+xchain_c1 far_1 near_1 cap_cmim w=73u l=73u
+xchain_far far_1 out_chain on off vdd_chain vss tg wn=2u wp=4u
+cplate near_1 0 37f
+rchain out_chain a_chain 1g
+vinject_chain inn_chain a_chain dc 0 ac 1
+iinject_chain 0 inn_chain dc 0 ac 0
+
 * swing: inverting loop with an ideal 1/1000 attenuator, input common mode held at 1.5 V
 vdd_swing vdd_swing 0 {vdd}
 ibias_swing 0 ib_swing dc 10u
@@ -28,6 +83,8 @@ xswing cm inn_swing out_swing ib_swing vdd_swing vss ota_fc
 vsweep sweep 0 dc 0
 bfeedback inn_swing 0 v = 1.5 + (v(out_swing) - 1.5)/1000 - v(sweep)
 cload_swing out_swing 0 4p
+
+.option rshunt=1e12
 
 .control
 op
@@ -46,11 +103,23 @@ let gbw_mhz = unity/1e6
 set gain_text = "$&dc_gain_db"
 set gbw_text = "$&gbw_mhz"
 let voltage_ratio = -v(out_follow)/v(inn_follow)
+let voltage_hold = -v(a_hold)/v(inn_hold)
+let voltage_zero = -v(a_zero)/v(inn_zero)
+let voltage_receive = -v(a_receive)/v(inn_receive)
+let voltage_chain = -v(a_chain)/v(inn_chain)
 set voltage_plot = $curplot
 
 * second run: current injection
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
+alter @vinject_hold[acmag] = 0
+alter @iinject_hold[acmag] = 1
+alter @vinject_zero[acmag] = 0
+alter @iinject_zero[acmag] = 1
+alter @vinject_receive[acmag] = 0
+alter @iinject_receive[acmag] = 1
+alter @vinject_chain[acmag] = 0
+alter @iinject_chain[acmag] = 1
 ac dec 50 1 10g
 let current_ratio = i(vinject)/(1 - i(vinject))
 let loop = ({$voltage_plot}.voltage_ratio*current_ratio - 1)/({$voltage_plot}.voltage_ratio + current_ratio + 2)
@@ -67,6 +136,31 @@ let pm_deg = 180 + loop_phase
 let fc_mhz = crossover/1e6
 set pm_text = "$&pm_deg"
 set fc_text = "$&fc_mhz"
+
+* the switched configurations
+let least_pm = pm_deg
+foreach config hold zero receive chain
+  let current_ratio = i(vinject_$config)/(1 - i(vinject_$config))
+  let voltage_ratio = {$voltage_plot}.voltage_$config
+  let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let crossover = -1
+  meas ac crossover when loop_db=0 fall=1
+  if crossover < 0
+    echo "error: $config loop gain never crosses 0 dB"
+    set failed
+  end
+  meas ac loop_phase find loop_deg at=crossover
+  let config_pm = 180 + loop_phase
+  let config_fc = crossover/1e6
+  set pm_$config = "$&config_pm"
+  set fc_$config = "$&config_fc"
+  if config_pm < least_pm
+    let least_pm = config_pm
+  end
+end
+set least_text = "$&least_pm"
 
 * open-loop gain a from the closed-loop slope g = a k/(a + k), k = 1000
 dc vsweep -1.8m 1.8m 15u
@@ -143,6 +237,15 @@ echo "dc_gain_db = $gain_text"
 echo "gbw_mhz = $gbw_text"
 echo "pm_deg = $pm_text"
 echo "fc_mhz = $fc_text"
+echo "pm_hold_deg = $pm_hold"
+echo "fc_hold_mhz = $fc_hold"
+echo "pm_zero_deg = $pm_zero"
+echo "fc_zero_mhz = $fc_zero"
+echo "pm_receive_deg = $pm_receive"
+echo "fc_receive_mhz = $fc_receive"
+echo "pm_chain_deg = $pm_chain"
+echo "fc_chain_mhz = $fc_chain"
+echo "pm_least_deg = $least_text"
 echo "idd_ua = $idd_text"
 echo "swing_lo_v = $&swing_lo_v"
 echo "swing_hi_v = $&swing_hi_v"
