@@ -9,8 +9,8 @@ xcy y1 y2 cap_cmim w=73u l=73u          ; 8 pF: lsb = q_r / cy, beta 0.2 with c1
 * cy in feedback, dumped, or integrator at unity
 xi1 y1 vint i i_b vdd vss tg wn=4u wp=10u       ; on the moving plate: its junctions are radix error
 xi2 y2 s i i_b vdd vss tg wn=8u wp=20u        ; y2 stays near vcm, so this one can be wide
-xd1 y1 a d d_b vdd vss tg wn=4u wp=10u       ; up to 8 pC each way in z; equal on a and b
-xd2 y2 b d d_b vdd vss tg wn=4u wp=10u
+xd1 y1 a d d_b vdd vss tg wn=8u wp=20u       ; opens with y1 back at vcm, so its width costs no signal charge
+xd2 y2 b d d_b vdd vss tg wn=8u wp=20u
 xir vint s ir ir_b vdd vss tg wn=4u wp=10u
 
 * wire load estimate
