@@ -1,4 +1,4 @@
-amp2: open-loop gain, bandwidth, phase margin, swing and supply current
+amp2: open-loop gain, bandwidth, phase margin, swing and supply current of the integrator and hold sizes
 .include spice/amp2.spice
 
 * open loop: dc feedback through 1 gohm, inn held by 1 F above a few nHz
@@ -11,11 +11,11 @@ cla outa 0 3p
 rfa outa inna 1g
 cfa inna 0 1
 
-* h: hold buffer load, 10 pF with 1 Mohm
+* h: hold sizes into the regulator's input, 10 pF with 1 Mohm
 vddh vddh 0 {vdd}
 ibh 0 ibh 10u
 vcmh inph 0 dc 1.5 ac 1
-xh inph innh outh ibh vddh 0 amp2
+xh inph innh outh ibh vddh 0 amp2 source_fingers=28 miller_side=52u zero_length=7.5u
 clh outh 0 10p
 rlh outh 0 1meg
 rfh outh innh 1g
@@ -41,20 +41,21 @@ bshift outs shifted v = v(level)*{vdd} - 1.5
 rfs shifted inns 1g
 cfs inns 0 1
 
-* f: follower of the 0.5 V tap before the logic supply is valid
+* f: hold sizes following the 0.5 V tap before the logic supply is valid
 vddf vddf 0 {vdd}
 ibf 0 ibf 10u
 vtap tap 0 0.5
-xf tap outf outf ibf vddf 0 amp2
+xf tap outf outf ibf vddf 0 amp2 source_fingers=28 miller_side=52u zero_length=7.5u
 clf outf 0 10p
 
 .control
 set noaskquit
 op
 let idd_ua = -i(vdda)*1e6
+let idd_hold_ua = -i(vddh)*1e6
 let offset_sys_mv = (v(outa) - 1.5)*1e3
 let follower_error_mv = (v(outf) - 0.5)*1e3
-print idd_ua offset_sys_mv follower_error_mv
+print idd_ua idd_hold_ua offset_sys_mv follower_error_mv
 
 ac dec 100 1 10g
 let gain_a = db(v(outa))
