@@ -101,7 +101,7 @@ rdc7 v_h3 s_x3 1g
 vinji3 s_h3 s_x3 dc 0 ac 1
 
 * hold buffer, flip-around into the regulator's input
-xh1 vcm g_f1 vo_f1 ib8 vdd 0 amp2
+xh1 vcm g_f1 vo_f1 ib8 vdd 0 amp2 source_fingers=28 miller_side=52u zero_length=7.5u
 xh1t vo_f1 u_f1 on off vdd 0 tg wn=2u wp=4u
 xh1c u_f1 w_f1 cap_cmim w=36.5u l=36.5u
 xh1b w_f1 g_x1 on off vdd 0 tg
@@ -112,7 +112,7 @@ rdc8 vo_f1 g_x1 1g
 vinjh1 g_f1 g_x1 dc 0 ac 1
 
 * hold buffer following vlo before the first word
-xh2 vlo g_p2 vo_p2 ib9 vdd 0 amp2
+xh2 vlo g_p2 vo_p2 ib9 vdd 0 amp2 source_fingers=28 miller_side=52u zero_length=7.5u
 xh2p vo_p2 g_x2 on off vdd 0 tg
 cw_p2 g_x2 0 30f
 ch2 vo_p2 0 10p

@@ -4,7 +4,7 @@
 * one capacitor drives vout while the other samples vint; pre makes the buffer follow vlo
 .subckt hold vint vcm vcm_g vlo vout ib sat sat_b sab sab_b sbt sbt_b sbb sbb_b
 + fa fa_b fb fb_b pre pre_b vdd vss
-xamp hin g vout ib vdd vss amp2
+xamp hin g vout ib vdd vss amp2 source_fingers=28 miller_side=52u zero_length=7.5u
 
 * buffer input: vcm_g in use, vlo while preset
 xinv hin vcm_g pre_b pre vdd vss tg
