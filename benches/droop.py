@@ -20,12 +20,12 @@ GROSS = 0.1
 
 
 def flip_time(time, enable):
-    """Last rising crossing of the fa enable through half its swing: capacitor a into the feedback."""
+    """Last rising crossing of the fw1 enable through half its swing: word capacitor 1 into the feedback."""
     half = (np.max(enable) + np.min(enable)) / 2
     above = enable > half
     rises = np.nonzero(~above[:-1] & above[1:])[0]
     if rises.size == 0:
-        raise MeasureError("fa never closes")
+        raise MeasureError("fw1 never closes")
     index = rises[-1]
     fraction = (half - enable[index]) / (enable[index + 1] - enable[index])
     return float(time[index] + fraction * (time[index + 1] - time[index]))
@@ -35,10 +35,10 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
-    names = ["v(vout_hi)", "v(vout_lo)", "v(fa)", "i(vsupply_hi)", "i(vsupply_lo)"]
+    names = ["v(vout_hi)", "v(vout_lo)", "v(fw1)", "i(vsupply_hi)", "i(vsupply_lo)"]
     data = read_wrdata(Path(folder) / "droop.txt", names)
     time = data["time"]
-    start = flip_time(time, data["v(fa)"]) + SETTLE
+    start = flip_time(time, data["v(fw1)"]) + SETTLE
     instants = start + STEP * np.arange(round(HOLD / STEP) + 1)
     figures = {}
     drifts = {}

@@ -1,35 +1,60 @@
-* hold: flip-around sample and hold with two capacitors used in turn
-* ports: vint vcm (sampling reference) vcm_g (buffer reference) vlo vout ib,
-*        switch enables with complements, vdd vss
-* one capacitor drives vout while the other samples vint; pre makes the buffer follow vlo
-.subckt hold vint vcm vcm_g vlo vout ib sat sat_b sab sab_b sbt sbt_b sbb sbb_b
-+ fa fa_b fb fb_b pre pre_b vdd vss
-xamp hin g vout ib vdd vss amp2
+* hold: flip-around hold of a word capacitor in series with a null capacitor turned against it
+.subckt hold vint vcm vcm_g vref vout ib
++ wt0 wt0_b wb0 wb0_b wt1 wt1_b wb1 wb1_b nt0 nt0_b nb0 nb0_b nt1 nt1_b nb1 nb1_b
++ fw0 fw0_b fw1 fw1_b fn0 fn0_b fn1 fn1_b pr vdd vss
+xamp vcm_g g vout ib vdd vss amp2
 
-* buffer input: vcm_g in use, vlo while preset
-xinv hin vcm_g pre_b pre vdd vss tg
-xinl hin vlo pre pre_b vdd vss tg
-xpre g pre vout vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* held: vout - word - m - null - g, so vout = vcm_g + (vint_w - vcm) - (vint_n - vcm)
+* m sits at 2 vcm - vint_n and g at vcm; every switch on these two islands is nmos, except where m
+* must pass a null far from vcm, because a pmos well leaks into the island at 110 C
 
-* capacitor a; bottom plate on the virtual-ground side, which stays near vcm
-* switches there are nmos alone: 1.8 V of gate drive is enough, and a pmos well would leak into g at 110 C
-xcha ua wa cap_cmim w=36.5u l=36.5u      ; 2 pF: kT/C 45 uV, droop 0.026 lsb per pA in 100 us
-xsat ua vint sat sat_b vdd vss tg
-xsab wa sab vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xfat ua vout fa fa_b vdd vss tg wn=2u wp=4u
-xfab wa fa g vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* word capacitor 0: bottom plate on the vint side, which is always driven
+xcw0 w0 u0 cap_cmim w=36.5u l=36.5u      ; 2 pF: kT/C 45 uV, droop 0.026 lsb per pA in 100 us
+xwt0 u0 vint wt0 wt0_b vdd vss tg
+xwb0 w0 wb0 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xfwt0 u0 vout fw0 fw0_b vdd vss tg wn=2u wp=4u
+xfwb0 w0 m fw0 fw0_b vdd vss tg wn=2u wp=0.5u   ; pmos for a null far from vcm, narrow for its well leakage
 
-* capacitor b
-xchb ub wb cap_cmim w=36.5u l=36.5u
-xsbt ub vint sbt sbt_b vdd vss tg
-xsbb wb sbb vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xfbt ub vout fb fb_b vdd vss tg wn=2u wp=4u
-xfbb wb fb g vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* word capacitor 1
+xcw1 w1 u1 cap_cmim w=36.5u l=36.5u
+xwt1 u1 vint wt1 wt1_b vdd vss tg
+xwb1 w1 wb1 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xfwt1 u1 vout fw1 fw1_b vdd vss tg wn=2u wp=4u
+xfwb1 w1 m fw1 fw1_b vdd vss tg wn=2u wp=0.5u
 
-* wire load estimate
-cw_ua ua vss 3f
-cw_ub ub vss 3f
-cw_wa wa vss 10f
-cw_wb wb vss 10f
+* null capacitor 0: top plate on g, where its parasitic counts twice
+xcn0 p0 q0 cap_cmim w=36.5u l=36.5u
+xnt0 p0 nt0 vint vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u   ; nmos alone: a null sits within 0.7 V of vcm
+xnb0 q0 nb0 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xfnt0 p0 fn0 g vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xfnb0 q0 m fn0 fn0_b vdd vss tg wn=2u wp=0.5u
+
+* null capacitor 1
+xcn1 p1 q1 cap_cmim w=36.5u l=36.5u
+xnt1 p1 nt1 vint vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xnb1 q1 nb1 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xfnt1 p1 fn1 g vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xfnb1 q1 m fn1 fn1_b vdd vss tg wn=2u wp=0.5u
+
+* preset: inverting gain 2 from vref around vcm_g, vout = 3 vcm_g - 2 vref = vref / 4, with word 0 in the
+* feedback and null 0 shorted, so that m waits on g; it holds vout at vlo without moving g or m and needs
+* no stored charge while vddl is not valid
+xrin vref rin vss rppd w=2u l=385u       ; 50 kohm, 10 uA from vref only in the preset
+xrf1 vout rf vss rppd w=2u l=385u        ; two units of the same for the ratio
+xrf2 rf rfg vss rppd w=2u l=385u
+xprin rin pr g vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u   ; half the resistance of xprf keeps the 2:1
+xprf rfg pr g vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xprm m pr g vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
+cw_u0 u0 vss 10f
+cw_u1 u1 vss 10f
+cw_w0 w0 vss 3f
+cw_w1 w1 vss 3f
+cw_p0 p0 vss 3f
+cw_p1 p1 vss 3f
+cw_q0 q0 vss 10f
+cw_q1 q1 vss 10f
+cw_m m vss 10f
 cw_g g vss 10f
 .ends hold

@@ -1,7 +1,8 @@
-# hold: the buffer-input switches share one control
+# hold: the buffer-input switches shared one control
 
-- Symptom: xinv and xinl switch the buffer's input between vcm_g and vlo on the same pre/pre_b pair, so
-  both conduct for a moment at each change and short vlo to vcm_g through two gates.
+- Symptom: xinv and xinl switched the buffer's input between vcm_g and vlo on the same pre/pre_b pair, so
+  both conducted for a moment at each change and shorted vlo to vcm_g through two gates.
 - Cause: one control for a two-way selection.
-- Fix: not made yet; it happens once after reset (pre released) and while vddl drops, and no bench shows an
-  effect on a figure. Two controls, or a driver pair with its own non-overlap, would remove it.
+- Fix: the selection is gone. The buffer's input stays on vcm_g, and the preset is a resistive inverting
+  stage around it (`notes/hold-preset-charge.md`). Every capacitor plate that moves between two sources
+  has one control for each source, and the drivers keep them apart.
