@@ -55,7 +55,7 @@ vopen_b open_b 0 {vdd}
 vsupply_hi vdd_hi 0 pwl(0 0 0.1u 0 0.5u {vdd})
 vreference_hi reference_hi 0 pwl(0 0 0.1u 0 0.5u 2.0)
 rreference_hi reference_hi vref_hi 10
-xladder_hi vref_hi vcm_hi vcm_g_hi vs_hi_hi vs_lo_hi vlo_hi 0 ladder
+xladder_hi vref_hi vcm_hi vcm_h_hi vcm_g_hi vs_hi_hi vs_lo_hi 0 ladder
 xbias_hi ib_ota1_hi ib_ota2_hi ib_int_hi ib_buf_hi vdd_hi 0 bias
 * unused bias outputs into diodes, so the operating point converges
 xunused1_hi ib_ota1_hi ib_ota1_hi 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -63,7 +63,7 @@ xunused2_hi ib_ota2_hi ib_ota2_hi 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8
 xunused3_hi ib_int_hi ib_int_hi 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 vint_source_hi int_source_hi 0 pwl(0 1.5 {t_level} 1.5 {t_level + 1n} 2.45)
 rint_hi int_source_hi vint_hi 1k
-xhold_hi vint_hi vcm_hi vcm_g_hi vref_hi vout_hi ib_buf_hi
+xhold_hi vint_hi vcm_hi vcm_h_hi vref_hi vout_hi ib_buf_hi
 + open open_b open open_b wt1 wt1_b wb1 wb1_b open open_b open open_b nt1 nt1_b nb1 nb1_b
 + fw0 fw0_b fw1 fw1_b fn0 fn0_b fn1 fn1_b pr vdd_hi 0 hold
 cload_hi vout_hi 0 10p
@@ -73,14 +73,14 @@ rload_hi vout_hi 0 1meg
 vsupply_lo vdd_lo 0 pwl(0 0 0.1u 0 0.5u {vdd})
 vreference_lo reference_lo 0 pwl(0 0 0.1u 0 0.5u 2.0)
 rreference_lo reference_lo vref_lo 10
-xladder_lo vref_lo vcm_lo vcm_g_lo vs_hi_lo vs_lo_lo vlo_lo 0 ladder
+xladder_lo vref_lo vcm_lo vcm_h_lo vcm_g_lo vs_hi_lo vs_lo_lo 0 ladder
 xbias_lo ib_ota1_lo ib_ota2_lo ib_int_lo ib_buf_lo vdd_lo 0 bias
 xunused1_lo ib_ota1_lo ib_ota1_lo 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xunused2_lo ib_ota2_lo ib_ota2_lo 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xunused3_lo ib_int_lo ib_int_lo 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 vint_source_lo int_source_lo 0 pwl(0 1.5 {t_level} 1.5 {t_level + 1n} 0.55)
 rint_lo int_source_lo vint_lo 1k
-xhold_lo vint_lo vcm_lo vcm_g_lo vref_lo vout_lo ib_buf_lo
+xhold_lo vint_lo vcm_lo vcm_h_lo vref_lo vout_lo ib_buf_lo
 + open open_b open open_b wt1 wt1_b wb1 wb1_b open open_b open open_b nt1 nt1_b nb1 nb1_b
 + fw0 fw0_b fw1 fw1_b fn0 fn0_b fn1 fn1_b pr vdd_lo 0 hold
 cload_lo vout_lo 0 10p

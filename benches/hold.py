@@ -1,4 +1,4 @@
-"""hold: the hold at frame speed, fed by the real integrator, against vcm_g + (vint_w - vcm) - (vint_n - vcm).
+"""hold: the hold at frame speed, fed by the real integrator, against vcm_h + (vint_w - vcm) - (vint_n - vcm).
 
 Run with --vectors to write benches/hold.vec, the switch controls of benches/hold.sp.
 Each frame of the bench is five 100 ns phases: integrator at unity, charge step, settle, H1, H2.
@@ -88,8 +88,8 @@ def expected_levels(wave):
         elif held["word"] is not None:
             held["null"] = sampled[(kind, capacitor)]
         if held["word"] is not None:
-            vcm_g = float(measure.sample(time, wave["v(vcm_g)"], frame_start(index + 1) - READ))
-            expected[index] = (vcm_g + held["word"] - held["null"], held["null"])
+            reference = float(measure.sample(time, wave["v(vcm_h)"], frame_start(index + 1) - READ))
+            expected[index] = (reference + held["word"] - held["null"], held["null"])
     return expected
 
 
@@ -104,7 +104,7 @@ def settle_time(time, vout, flip, final):
 
 
 def main():
-    names = ["v(vout)", "v(vint)", "v(vcm)", "v(vcm_g)", "v(xhold.m)"]
+    names = ["v(vout)", "v(vint)", "v(vcm)", "v(vcm_h)", "v(xhold.m)"]
     wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "hold.txt", names)
     time, vout = wave["time"], wave["v(vout)"]
     preset = measure.held_level(time, vout, frame_start(1) - 2 * READ, frame_start(1))

@@ -17,7 +17,7 @@ rref vref_s vref 10
 cref vref 0 100p
 
 * references and bias; unused bias outputs into diodes
-xladder vref vcm vcm_g vs_hi vs_lo vlo 0 ladder
+xladder vref vcm vcm_h vcm_g vs_hi vs_lo 0 ladder
 xbias ib_ota1 ib_ota2 ib_int ib_buf vdd 0 bias
 xunused1 ib_ota1 ib_ota1 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xunused2 ib_ota2 ib_ota2 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -39,7 +39,7 @@ vstep step_s 0 pwl(0 0 1.62u 0 1.621u 0.12 2.02u 0.12 2.021u 0
 rstep step_s step 1k
 xcin step s cap_cmim w=36.5u l=36.5u
 
-xhold vint vcm vcm_g vref vout ib_buf
+xhold vint vcm vcm_h vref vout ib_buf
 + wt0 wt0_b wb0 wb0_b wt1 wt1_b wb1 wb1_b nt0 nt0_b nb0 nb0_b nt1 nt1_b nb1 nb1_b
 + fw0 fw0_b fw1 fw1_b fn0 fn0_b fn1 fn1_b pr vdd 0 hold
 
@@ -85,10 +85,10 @@ xdrv_fn1 c_fn1 0 0 fn1 fn1_b vddl vdd 0 driver
 xdrv_pr c_pr 0 0 pr pr_b vddl vdd 0 driver
 
 .control
-save v(vout) v(vint) v(vcm) v(vcm_g) v(xhold.m)
+save v(vout) v(vint) v(vcm) v(vcm_h) v(xhold.m)
 tran 0.5n 5.5u
 set wr_singlescale
 set wr_vecnames
-wrdata hold.txt v(vout) v(vint) v(vcm) v(vcm_g) v(xhold.m)
+wrdata hold.txt v(vout) v(vint) v(vcm) v(vcm_h) v(xhold.m)
 .endc
 .end

@@ -13,8 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac  # noqa: E402
 from tools import measure  # noqa: E402
 
-CODES = [512, 890]
-DIGITS = [1, 2, 0, -1, -2]          # Booth digits d4..d0 of code 890
+DIGITS = [1, 2, 0, -1, -2]          # Booth digits d4..d0 of code 890, the bench's word
 PERIOD = 100e-9
 FIRST_EDGE = 50e-9
 BEFORE_EDGE = 1e-9
@@ -47,8 +46,11 @@ def main():
     wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "ledger.txt", ["v(xdac.vint)", "v(xdac.i)"])
     time, vint, control = wave["time"], wave["v(xdac.vint)"], wave["v(xdac.i)"]
     starts = measure.frame_starts(time, control, 0.5 * max(control), PERIOD, FIRST_EDGE)
-    if len(starts) != len(CODES):
-        raise measure.MeasureError(f"{len(starts)} frames found, {len(CODES)} expected")
+    expected = dac.frame_starts("ledger")
+    if [kind for _, kind in expected] != ["null", "word"]:
+        raise measure.MeasureError(f"the schedule has frames {expected}, not a null and a word")
+    if len(starts) != len(expected) or any(abs(found - edge) > 1e-9 for found, (edge, _) in zip(starts, expected)):
+        raise measure.MeasureError(f"frames start at {starts}, the schedule has {expected}")
     null, word = (phase_ends(time, vint, start) for start in starts)
 
     for name, ends in (("null", null), ("word", word)):

@@ -14,7 +14,7 @@ vref vref_source 0 2.0
 rref vref_source vref 10
 
 * references and bias; the hold's bias output into a diode like its amplifier's
-xladder vref vcm vcm_g vs_hi vs_lo vlo 0 ladder
+xladder vref vcm vcm_h vcm_g vs_hi vs_lo 0 ladder
 xbias ib1 ib2 ibi ibh vdd 0 bias
 xhold_load ibh ibh 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 

@@ -1,10 +1,10 @@
 * hold: flip-around hold of a word capacitor in series with a null capacitor turned against it
-.subckt hold vint vcm vcm_g vref vout ib
+.subckt hold vint vcm vcm_h vref vout ib
 + wt0 wt0_b wb0 wb0_b wt1 wt1_b wb1 wb1_b nt0 nt0_b nb0 nb0_b nt1 nt1_b nb1 nb1_b
 + fw0 fw0_b fw1 fw1_b fn0 fn0_b fn1 fn1_b pr vdd vss
-xamp vcm_g g vout ib vdd vss amp2 source_fingers=28 miller_side=52u zero_length=7.5u
+xamp vcm_h g vout ib vdd vss amp2 source_fingers=28 miller_side=52u zero_length=7.5u
 
-* held: vout - word - m - null - g, so vout = vcm_g + (vint_w - vcm) - (vint_n - vcm)
+* held: vout - word - m - null - g, so vout = vcm_h + (vint_w - vcm) - (vint_n - vcm)
 * m sits at 2 vcm - vint_n and g at vcm; every switch on these two islands is nmos, except where m
 * must pass a null far from vcm, because a pmos well leaks into the island at 110 C
 
@@ -36,7 +36,7 @@ xnb1 q1 nb1 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.48p ad=0.48p ps=2.96u pd=2.96
 xfnt1 p1 fn1 g vss sg13_hv_nmos w=2u l=0.45u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xfnb1 q1 m fn1 fn1_b vdd vss tg wn=2u wp=0.5u
 
-* preset: inverting gain 2 from vref around vcm_g, vout = 3 vcm_g - 2 vref = vref / 4, with word 0 in the
+* preset: inverting gain 2 from vref around vcm_h, vout = 3 vcm_h - 2 vref = vref / 4, with word 0 in the
 * feedback and null 0 shorted, so that m waits on g; it holds vout at vlo without moving g or m and needs
 * no stored charge while vddl is not valid
 xrin vref rin vss rppd w=2u l=385u       ; 50 kohm, 10 uA from vref only in the preset

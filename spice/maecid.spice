@@ -92,7 +92,7 @@ xdrv_fn1 c_fn1 force vss fn1 fn1_b vddl vdd vss driver
 xdrv_pr c_pr vss force pr pr_b vddl vdd vss driver
 
 * references and bias
-xladder vref vcm vcm_g vs_hi vs_lo vlo vss ladder
+xladder vref vcm vcm_h vcm_g vs_hi vs_lo vss ladder
 xbias ib1 ib2 ibi ibh vdd vss bias
 
 * analog core
@@ -100,7 +100,7 @@ xcore a b o1 o2 s vcm_g vs_hi vs_lo ib1 ib2
 + ha ha_b hb hb_b n1 n1_b n2 n2_b n3 n3_b n4 n4_b f1 f1_b f2 f2_b f3 f3_b f4 f4_b t t_b ch ch_b su su_b sd sd_b sr sr_b
 + vdd vss ucg_core
 xint s a b vint vcm ibi i i_b d d_b ir ir_b vdd vss integrator
-xhold vint vcm vcm_g vref vout ibh
+xhold vint vcm vcm_h vref vout ibh
 + wt0 wt0_b wb0 wb0_b wt1 wt1_b wb1 wb1_b nt0 nt0_b nb0 nb0_b nt1 nt1_b nb1 nb1_b
 + fw0 fw0_b fw1 fw1_b fn0 fn0_b fn1 fn1_b pr vdd vss hold
 .ends maecid

@@ -795,3 +795,11 @@ def test_digit_residual_worst_in_both_orders():
 def test_digit_residuals_rejects(word, null, digits):
     with pytest.raises(MeasureError):
         digit_residuals(word, null, digits)
+
+
+def test_frame_starts_passes_over_a_rest_state_before_the_first_frame():
+    frames = [1.25e-6]
+    time, control = feedback_control(frames, 4e-6)
+    # four rest clocks with the control high, right before the first frame's Z
+    control[(time >= 0.85e-6 + 8e-9) & (time < 1.25e-6 + 2e-9)] = 3.3
+    assert frame_starts(time, control, 1.65, PERIOD, 50e-9) == pytest.approx(frames, abs=1e-12)

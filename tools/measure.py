@@ -349,7 +349,9 @@ def frame_starts(time, control, threshold, period, first_edge, circulations=4):
 
     The control is low through the two Z phases and high from the first digit's U1; it then drops for
     one phase (C) before each circulation's T4, every five phases. A rise after more than 1.75 low phases
-    (or after a low start) starts a frame two clock periods earlier; the T4 rises that follow are checked.
+    (or after a low start) that stays high for three phases (U1, U2, Td) starts a frame two clock periods
+    earlier; a high stretch of another length (a rest state before the first frame) starts none. The T4
+    rises that follow a frame's start are checked.
     """
     time, control = _waveform(time, control)
     period = _positive(period, "period")
@@ -361,6 +363,9 @@ def frame_starts(time, control, threshold, period, first_edge, circulations=4):
         earlier = falls[falls < rise]
         low_since = earlier[-1] if earlier.size else time[0]
         if rise - low_since < 1.75 * period:
+            continue
+        later = falls[falls > rise]
+        if later.size and not 2.0 * period < later[0] - rise < 3.5 * period:
             continue
         edge = first_edge + math.floor((rise - first_edge) / period) * period
         for k in range(circulations):
