@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases tests signoff test sim dnl lock clean
+.PHONY: all rtl seq-cases tests signoff test sim code lock clean
 
 all: rtl
 
@@ -40,10 +40,11 @@ test: tests signoff
 sim: rtl
 	signoff sim signoff/maecid.toml $(BENCH) --corner $(CORNER)
 
-# the dnl bench at every corner and mismatch sample, kept out of the sign-off run for its length;
-# the table lands in build/signoff/dnl.sim.dnl/spec/table.md
-dnl: rtl
-	signoff sim sweeps/dnl.toml dnl
+# one code at typical: make code CODE=300 prints vout, its ideal value and the error in lsb
+CODE ?= 300
+code: rtl
+	python3 benches/code.py vector $(CODE)
+	signoff sim sweeps/code.toml code --corner tt --samples 0
 
 # refresh the committed copy of the locked limits (never run by CI)
 lock:
