@@ -1,111 +1,285 @@
 Design review
 =============
 
-The plan was reviewed twice by reading it against the specification; nothing was simulated in either
-round. Each accepted case is listed with the fix that the design now carries and the test or run that
-covers it. Severity is *high* where a binding row or the output itself fails, *medium* where accuracy
-suffers within the rows' reach, *low* where only a margin shrinks.
+The plan was reviewed by reading it against the specification (R1-R10, S1-S4), the first whole-DAC
+runs were reviewed with one simulation of the landed circuit at tt (F1-F14), and the null conversion was
+reviewed against the sequencer and the hold as landed (R11-R16). Each accepted case is listed with its
+severity, the fix the design now carries (or the reason there is none), the test or run that covers it,
+and its status. Severity is *high* where a binding row or the output itself fails, *medium* where
+accuracy suffers within the rows' reach, *low* where only a margin shrinks. Figures in the status column
+are from the runs named in the README's results table; a row still missed stands in ``signoff/pending``.
 
 First round (R1-R10)
 --------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 28 7 26 16 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - R1
-     - The hold follower's inputs sit at the output (0.5-2.5 V), which no single input pair covers at
-       3.0 V, so codes near 0 and 1023 clip.
+     - The hold follower's inputs sit at the output (0.5-2.5 V), which no single input pair covers at 3.0
+       V, so codes near 0 and 1023 clip.
      - high
-     - Flip-around hold with two capacitors used in turn; the buffer's inputs stay at VCM.
-     - convert, settle; stability (hold buffer in both states)
+     - Flip-around hold; the buffer's inputs stay at VCM.
+     - convert, settle; stability (hold buffer)
+     - Built. Convert and settle still miss on the conversion itself.
    * - R2
      - vs_hi above VREF cannot come from a ladder; nothing drives the transfer's far plates.
      - high
-     - VREF = 2.0 V from the bench, one ladder for VCM, vlo and VCM +- Vs/2. The transfer's far plates
-       are held by the OTAs on loop-hold instead of a separate VCM node.
-     - convert at every corner; unit (prints the step taps)
+     - VREF = 2.0 V from the bench, one ladder for VCM and VCM +- Vs/2; the transfer's far plates are held
+       by the OTAs on loop-hold.
+     - convert at every corner; unit (prints vs_mv)
+     - Built; unit prints the taps. Convert misses.
    * - R3
      - Units carry the parasitic of A or B, and of a receiver opened while A is displaced.
      - high
      - Units only on the return to rest; a receiver floats through U1 and closes at the displaced level.
      - unit_skew, unit, zero
+     - Open: see F7 for the receiver's bottom plate.
    * - R4
      - A receiver's switch charge has one sign whatever the unit's, so a digit adds nonlinearly.
      - high
      - Same switch events in every digit: a receiver or an idle capacitor on each side in U2.
-     - convert, zero; model INL when the model exists
+     - ledger (ledger_digit), convert, zero
+     - Open: the ledger shows a digit step that departs from digit x unit by up to 86 % of a unit at tt;
+       the departure follows the running sum, see F2 and F14.
    * - R5
      - The integrator was sized only at beta = 1/9 and is unstable at beta = 1.
      - high
      - Cy = C1..C4 = 8 pF, Cx = 2 pF; every amplifier checked in each switched configuration.
-     - stability, settle
+     - stability, amp2_loops, ota_fc
+     - Shown on the amplifier benches at every corner; the stability row's own figures are in the sign-off
+       run.
    * - R6
      - 30 phases leave no margin on the 3.2 us settling row.
      - medium
-     - One T4 a digit: 23 phases a word, 27 a frame with two Z and two H phases.
+     - One T4 a digit: a 27-phase frame.
      - settle
+     - Built; settle misses on the conversion.
    * - R7
      - Moving plates (Cy's output plate, chain middles, far plates) give a radix error near 2e-3.
      - medium
      - Top plates on the moving side; the signed-digit worst transitions have their own row.
-     - dnl, dnl_worst
+     - ledger (radix_error_pct), dnl, dnl_worst
+     - Open: the ledger fits a radix error of -1.3 % at tt, mostly the unsettled T4 (F2).
    * - R8
      - The code-0 budget did not close.
      - medium
-     - Itemised budget: radix, constant charge a digit, gain, amplifier offsets, ladder.
+     - Itemised budget: radix, constant charge a digit, gain, offsets, ladder; the null conversion (R11).
      - zero, zero_mismatch
+     - Open.
    * - R9
-     - With vddl still low any switch set can close; nothing converts after reset; a load before the
-       bias or during a frame holds a wrong word.
+     - With vddl low any switch set can close; nothing converts after reset; a load before the bias or
+       during a frame holds a wrong word.
      - high
-     - While vddl is not valid every capacitor is shorted, every amplifier is at unity and vout follows
-       vlo; after reset the sequencer waits 64 clocks and converts code 0; the word register is copied at
-       Z and the last load wins.
+     - Safe state while vddl is not valid; the monitor also resets the sequencer; the word register is
+       copied at Z and the last load wins.
      - powerup, seq_cases
+     - seq_cases met; powerup in the sign-off run.
    * - R10
      - kT/C of the first circulations is multiplied by up to 256: about 10 LSB rms per word.
      - high
-     - Stated, not hidden: the model prints the estimate; the datasheet gives it on its first page.
-     - model (noise_lsb), when the model exists
+     - Stated, not hidden: the model prints the estimate and the datasheet gives it on its first page.
+     - model (noise_lsb)
+     - Not built: the model does not exist yet.
 
 Second round (S1-S4)
 --------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 28 7 26 16 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - S1
-     - A VID code held for milliseconds drifts towards a rail, since nothing refreshes the held output.
+     - A code held for milliseconds drifts, since nothing refreshes the held output.
      - high
-     - The sequencer converts the stored word again after 512 idle clocks (51.2 us); a refresh leaves
-       busy low.
-     - seq_cases (three refresh periods), droop
+     - The stored word is converted again after 512 idle clocks; a null is due every 512 clocks (R14).
+     - seq_cases, droop
+     - Shown in logic (seq_cases); droop in the sign-off run.
    * - S2
-     - Charge left on Cy after Z is multiplied by 256 in the next word, and a settle bench that compares
-       the output with its own later value cannot see it.
+     - Charge left on Cy after Z is multiplied by 256 in the next word.
      - high
-     - Two Z phases; the settle bench takes each final value from a repeated conversion of the same code.
+     - Two Z phases; settle takes its final values from repeated conversions.
      - settle
+     - Built; settle misses on the conversion.
    * - S3
-     - With vddl low every switch opens, the hold buffer loses its feedback and vout can reach a rail.
+     - With vddl low the hold buffer loses its feedback.
      - high
-     - The safe state above: the hold buffer follows vlo with its feedback closed, through reset and the
-       bias wait.
+     - The preset: a resistive inverting stage around the buffer holds vout at VREF/4 (R15).
      - powerup
+     - In the sign-off run.
    * - S4
-     - A load during a frame waits for it to end: 5.1 us against the 3.2 us row.
+     - A load during a frame waits for it to end: 5.1 us against 3.2 us.
      - high
-     - A load restarts the frame at Z unless H has begun; in H the new frame follows directly.
-     - seq_cases, settle (loads early, midway and in H)
+     - A load restarts the frame unless H has begun.
+     - seq_cases, settle
+     - Shown in logic (seq_cases).
+
+First whole-DAC runs (F1-F14)
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Switch charge of about -10 mV of VINT a circulation puts every code at the low rail.
+     - high
+     - Transmission gates with Wp = 2.5 Wn, whose opening charge crosses zero at 1.5 V at tt, ss 110 C and
+       ff 0 C (notes/tg-charge-balance.md); mirrored widths on A and B; the null conversion; the ledger
+       bench with its two rows.
+     - ledger, zero, convert
+     - Open: the constant a circulation fell from 8.9 to about 4 mV at tt (ledger_circulation 0.3 mV).
+   * - F2
+     - The integrator's transfer settles with a 26 ns time constant, so units read 3 % low at 100 ns.
+     - high
+     - amp2 with a 185 uA tail: beta-0.2 crossover 27 MHz at tt, 19.5 MHz at ss_hot; unit benches read at
+       the end of a 100 ns transfer.
+     - amp2_loops, unit, ledger
+     - Open: the amplifier meets it, but T4 rings and is not settled at 100 ns, because C1 and C2 discharge
+       through one OTA's output (about 0.55 kohm) and the switches (notes/dac-transfer-ringing.md).
+   * - F3
+     - The OTA input pair (0.95 pF at A and B) adds 10 % to the unit.
+     - high
+     - One 600/0.4 um device a side with bootstrapped drains: 5.5 fF per volt at inn; 0.33 mA an OTA.
+     - ota_fc_step, unit
+     - Fixed for the OTA (unit 16.6 fC against 17.27); the Vs tap is not yet set from the measured unit.
+   * - F4
+     - The dnl bench was kept out of the sign-off run.
+     - medium
+     - Back in signoff/maecid.toml.
+     - dnl, dnl_mismatch
+     - Fixed: both rows run in CI.
+   * - F5
+     - Every bench spent 8.4 us before its first word.
+     - medium
+     - A 16-clock bias wait and 4 rest clocks: the first null starts at 4.05 us.
+     - sign-off report times
+     - Fixed.
+   * - F6
+     - Hold buffer margin 44.9 deg at ff_cold.
+     - high
+     - amp2 takes its own compensation for the hold (4.1 pF Miller, 290 uA output).
+     - stability (pm_buf_deg), amp2_loops
+     - See the stability row.
+   * - F7
+     - unit_skew 0.40-0.45 %: a receiver's bottom plate scales with the capacitor and sits on A or B in U2.
+     - high
+     - Not made: on the A side the plate on A during U2 and the plate that reaches S in Td are opposite
+       plates of one capacitor, so one of them carries the bottom plate (notes/unit-plate-orientation.md).
+     - unit_skew
+     - Open.
+   * - F8
+     - The hold's two pre switches shared one control.
+     - medium
+     - The preset no longer switches the buffer's input.
+     - powerup
+     - Fixed by the resistive preset.
+   * - F9
+     - The start-up bench passed without the start-up device.
+     - medium
+     - The bench holds the core off with 10 Mohm as leakage may; without m14 it reports that the core never
+       started.
+     - startup
+     - Fixed (notes/bias-self-start.md).
+   * - F10
+     - Two document folders, copied unit decks, summary headers.
+     - low
+     - One doc/ folder; one unit deck body included by both unit benches.
+     - reading
+     - Fixed.
+   * - F11
+     - The null word's ledger: -8.9 mV every T4 and a 1.2 % radix error.
+     - high
+     - As F1 and F2.
+     - ledger
+     - Open (see F1, F2).
+   * - F12
+     - Connecting a hold capacitor clips the integrator and pulls vcm down; the bottom plate opens before
+       either has recovered.
+     - high
+     - The hold's vcm side opens at mid-H2; vcm from a 2 kohm, 10 pF tap; the buffer's reference on its own
+       0.5 us filtered tap.
+     - hold, convert, zero
+     - Open: the hold bench shows the kick on vcm.
+   * - F13
+     - The clean-clone sign-off run took 151 minutes.
+     - high
+     - Shorter wait, smaller OTA, longest benches first.
+     - sign-off report times
+     - See the README for the run's time.
+   * - F14
+     - The null alone does not rescue the landed circuit: the null's VINT drifts 1.1 V.
+     - high
+     - The constant a circulation first (F1); then the null.
+     - ledger, convert, zero
+     - Open: the null word ends about 0.26 V below VCM at tt.
+
+Null conversion (R11-R16)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - A constant error E reaches VINT multiplied up to 341 times.
+     - high
+     - The sequencer converts a null word; the hold keeps two word and two null capacitors and holds VCM +
+       VINT_W - VINT_N.
+     - hold, zero, convert
+     - Built; the hold bench tracks within 3.7 mV for nulls near VCM at tt.
+   * - R12
+     - The first frame after the safe state starts with C1..C4 shorted.
+     - high
+     - Four rest clocks with C1..C4 on S before the first Z.
+     - seq_cases, zero
+     - Built.
+   * - R13
+     - No valid null is guaranteed after reset or a vddl dip.
+     - high
+     - A null-valid flag cleared by reset and by the monitor; a load waits for the first null.
+     - seq_cases
+     - Shown in logic.
+   * - R14
+     - The null is refreshed only after 512 idle clocks.
+     - medium
+     - A null is due every 512 clocks whatever the loads.
+     - seq_cases
+     - Shown in logic.
+   * - R15
+     - Releasing the preset moves the buffer's inverting input from vlo to VCM.
+     - medium
+     - The resistive preset keeps g at VCM from power-up.
+     - powerup, zero
+     - Built.
+   * - R16
+     - Every refresh redraws the held value's frozen noise.
+     - high
+     - Refreshes that average into the held value.
+     - droop, model
+     - Not built yet.
