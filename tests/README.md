@@ -24,6 +24,15 @@
   chain, with codes stepped in ascending and in descending order: the same levels, code errors, DNL,
   endpoint LSB and worst figures either way.
 
+- rising_edges, frame_starts, circulation_fit, digit_residuals (the ledger bench): crossings of a square
+  wave at two thresholds; frames found from a synthetic feedback control at known clock edges, also with
+  a late rise and with rest clocks before the first frame; a frame cut short, and NaN, must fail. The
+  circulation fit recovers a known constant and radix error with either sign, catches a factor of 2 in
+  the radix, and gives one answer for the circulations in either order; fewer than two circulations,
+  equal sums, unequal lengths, NaN and strings raise. The digit fit recovers a known unit and each
+  digit's departure, keeps a zero digit's whole difference, follows the sign of the steps, picks the
+  same worst in both orders, and raises for all-zero or fractional digits, unequal lengths and inf.
+
 ## Known misses
 
 None.
