@@ -30,7 +30,7 @@ xrv7 v6 v7 vss rppd w=2u l=10.2u
 xrv8 v7 vss vss rppd w=2u l=10.2u
 xcv vcm vss cap_cmim w=80u l=80u               ; about 10 pF
 
-* hold buffer reference: vcm through a 0.5 us filter, so the sampling kicks on vcm never reach vout
-xrh vcm vcm_h vss rppd w=2u l=385u             ; 50 kohm, no dc current: only a gate hangs on vcm_h
+* hold buffer reference: vcm through a 0.2 us filter, so the sampling kicks on vcm reach vout only smoothed
+xrh vcm vcm_h vss rppd w=2u l=154u             ; 20 kohm: 0.2 us with xch, and little drop for the leakage of its own well at 110 C
 xch vcm_h vss cap_cmim w=80u l=80u             ; about 10 pF
 .ends ladder
