@@ -47,8 +47,8 @@ First round (R1-R10)
      - high
      - Same switch events in every digit: a receiver or an idle capacitor on each side in U2.
      - ledger (ledger_digit), convert, zero
-     - Open: the ledger shows a digit step that departs from digit x unit by up to 86 % of a unit at tt;
-       the departure follows the running sum, see F2 and F14.
+     - Open: the ledger shows a digit step that departs from digit x unit by up to 91 % of a unit at tt
+       (ledger_digit); the departure follows the running sum, see F2 and F14.
    * - R5
      - The integrator was sized only at beta = 1/9 and is unstable at beta = 1.
      - high
@@ -147,7 +147,7 @@ First whole-DAC runs (F1-F14)
        ff 0 C (notes/tg-charge-balance.md); mirrored widths on A and B; the null conversion; the ledger
        bench with its two rows.
      - ledger, zero, convert
-     - Open: the constant a circulation fell from 8.9 to about 4 mV at tt (ledger_circulation 0.3 mV).
+     - Open: the constant a circulation fell from 8.9 to 4.3 mV at tt (ledger_circulation 0.3 mV).
    * - F2
      - The integrator's transfer settles with a 26 ns time constant, so units read 3 % low at 100 ns.
      - high
@@ -179,7 +179,8 @@ First whole-DAC runs (F1-F14)
      - high
      - amp2 takes its own compensation for the hold (4.1 pF Miller, 290 uA output).
      - stability (pm_buf_deg), amp2_loops
-     - See the stability row.
+     - Met on the stability bench: 76-86 deg at every corner, measured on copies of the hold
+       (notes/stability-real-blocks.md).
    * - F7
      - unit_skew 0.40-0.45 %: a receiver's bottom plate scales with the capacitor and sits on A or B in U2.
      - high
@@ -225,7 +226,7 @@ First whole-DAC runs (F1-F14)
      - high
      - Shorter wait, smaller OTA, longest benches first.
      - sign-off report times
-     - See the README for the run's time.
+     - Open: the sign-off run took 93 minutes on 8 cores (README); the longest whole-DAC runs start last.
    * - F14
      - The null alone does not rescue the landed circuit: the null's VINT drifts 1.1 V.
      - high

@@ -5,85 +5,103 @@ a processor's adaptive-voltage-scaling regulator: vout = 0.5 V + code x VREF / 1
 1.953 mV steps at VREF = 2.000 V. Its linearity does not rest on matched capacitors: a capacitor Cx is
 stepped between the virtual grounds of two OTAs, which copy the same unit charge onto whichever storage
 capacitor each holds in its loop, and the running sum is multiplied by four by copying it onto four
-capacitors at once. A word is five radix-4 signed digits, converted in a 27-phase frame (2.7 us at 10 MHz)
-and held by a flip-around sample-and-hold.
+capacitors at once. A word is five radix-4 signed digits, converted in a 27-phase frame (2.7 us at 10 MHz).
+Whatever a frame adds independently of the code is cancelled by a null conversion: the sequencer also
+converts a word of all-zero digits, and the flip-around hold holds VCM + VINT(word) - VINT(null).
 
-This is a first cut at the typical corner: every block is transistors, nothing is drawn yet, and most
-accuracy rows are not met. The results table says which.
+This is a first cut at the typical corner: every block is transistors, nothing is drawn yet, and the
+conversion does not yet meet its accuracy rows. The results table says which rows are met.
 
 ## Block diagram
 
 ```
             code[9:0], load, clk, rst_n (1.2 V)
                          |
-                 +-------v--------+      ctl[24:0]      +-------------------+
-                 | maecid_seq     |--------------------->| 25 x (kit buffer, |
+                 +-------v--------+      ctl[30:0]      +-------------------+
+                 | maecid_seq     |--------------------->| 31 x (kit buffer, |
                  | (SystemVerilog,|  busy               |  level shifter,   |
                  |  d_cosim)      |---> busy            |  driver)          |
                  +----------------+                     +---------+---------+
                                                                   | switch enables, 3.3 V
-  vref --> ladder --> vs_hi vcm_g vs_lo   vlo    vcm              v
-             |                |                |     +------------------------+
-             |     +----------v---------+     |     | ucg_core               |
-             |     |  OTA1 --a--Cx--b-- OTA2 |<---->|  C1 C2 on a, C3 C4 on b |
-             |     +----------+---------+     |     +-----------+------------+
-             |                | s (summing node)                 |
-             |     +----------v---------+                        |
-             +---->| integrator (amp2,  |<--- Cy dumped between a and b
-                   |  Cy = 8 pF)        |
-                   +----------+---------+
-                              | vint
-                   +----------v---------+
-                   | hold (amp2, two    |---> vout (regulator input: 10 pF || 1 Mohm)
-                   |  2 pF in turn)     |
-                   +--------------------+
-   bias (beta multiplier): OTA1, OTA2, integrator, hold      monitor: vddl valid
+  vref --> ladder --> vs_hi vcm_g vs_lo                            v
+             |   vcm, vcm_h       |           +------------------------------+
+             |         +----------v---------+ | ucg_core                     |
+             |         |  OTA1 --a--Cx--b-- OTA2 <-> C1 C2 on a, C3 C4 on b |
+             |         +----------+---------+ +--------------+---------------+
+             |                    | s (summing node)         |
+             |         +----------v---------+                |
+             +-------->| integrator (amp2,  |<--- Cy dumped between a and b
+                       |  Cy = 8 pF)        |
+                       +----------+---------+
+                                  | vint
+                       +----------v-------------------+
+                       | hold (amp2; two word and two |---> vout (regulator input: 10 pF || 1 Mohm)
+                       |  null 2 pF capacitors)       |
+                       +------------------------------+
+   bias (beta multiplier): OTA1, OTA2, integrator, hold      monitor: vddl valid, resets the sequencer
 ```
 
 ## Results
 
-Circuit at commit cf23ca1 (the last change to `spice/` and `rtl/maecid_seq.sv`'s behaviour), benches at the
-commit given; every figure is the schematic's, with estimated wire loads; nothing is extracted.
+Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
+`bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
+`notes/dac-reltol.md`) at commit 8cf94a8; the hold buffer's reference filter changed after it (92eeb2d,
+50 to 20 kohm), which the powerup and droop rows were run again for.
 
-| row | limit | figure | where | run |
+| row | limit | figure | corner | run |
 |---|---|---|---|---|
-| convert_typical | <= 8 LSB | missed: 1269 LSB; codes 0-1023 held at 0.09, 0.065, 0.020, 0.020, 0.020 V | tt | `bash .ci/run` on a clean clone (`signoff run signoff/maecid.toml`), 84f3bbd |
-| convert | <= 8 LSB | missed: 1270 LSB (ff_cold), 465 LSB (ss_hot: 0.20, 0.13, 0.63, 1.09, 1.65 V, about the right slope under a -0.87 V offset) | ff_cold, ss_hot | as above |
-| zero | +-15 mV | missed: -410 mV (tt), -304 mV (ss_hot) | tt, ss_hot | `signoff run`, 1ba94b2 (tt); `signoff sim ... zero --corner ss_hot`, 302b301 |
-| zero_mismatch | +-15 mV | missed: -411 mV to +2.2 V over the samples that finished | tt | `signoff run`, 1ba94b2 |
-| dnl, dnl_mismatch | <= 0.5 LSB | not in the sign-off run (`make dnl`); not recorded | | |
-| dnl_worst (project) | <= 0.5 LSB | not recorded yet (its first runs stopped on a bench stop-time error, since fixed) | | |
-| settle | <= 0.5 LSB | missed: 23.6 LSB up, 35.5 LSB down (tt); 12.6 and 26.5 LSB (ff_cold) | tt, ff_cold | `signoff sim ... settle --corner C` at a3f4a0c (reset at 1 us), levels read from its waveform |
-| droop | <= 0.5 LSB | met: 0.0029-0.0032 LSB in 100 us at 110 C | every corner | `signoff run`, 1ba94b2 |
-| power | <= 10 mW | met: 9.45 mW (9.45 from vdd, 0.002 from vddl) | tt | `signoff sim ... power --corner tt`, a3f4a0c |
-| unit_skew | <= 0.1 % | missed: 0.40-0.45 % | every corner | `signoff run`, 1ba94b2 |
-| unit_drawn | <= 0.1 % | no layout; schematic 0.069-0.131 % (missed at ss_cold, ss_hot) | every corner | `signoff run`, 1ba94b2 |
-| pm_ota | >= 45 deg | met: 60.3-66.0 deg | every corner | `signoff sim ... stability`, a3f4a0c |
-| pm_integrator | >= 45 deg | met: 75.9-76.5 deg | every corner | as above |
-| pm_buffer | >= 45 deg | missed: 44.9 deg at ff_cold (follower of vlo), 49.1-58.9 elsewhere | every corner | as above |
-| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.16-0.36 us | every corner | `signoff sim ... startup --corner C`, f38a353 |
-| powerup (project) | <= 50 mV | met: 9.1-23.5 mV | every corner | `signoff sim ... powerup --corner C`, a3f4a0c |
-| drivers_blank (project) | >= 5 ns | met: 5.8-13.3 ns | every corner | `signoff sim ... drivers --corner C`, cf23ca1 |
-| sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, d2c4af0 |
+| convert_typical | <= 8 LSB | missed: 86.6 LSB | tt | CI run |
+| convert | <= 8 LSB | missed: 218 (ss_hot), 226 (ss_cold), 609 LSB (ff_cold) | corners | CI run |
+| zero | +-15 mV | missed: -74 (tt), +272 (ss_hot), -239 (ss_cold), +834 mV (ff_cold) | every corner | CI run |
+| zero_mismatch | +-15 mV | missed: -32 to -92 mV over 16 samples | tt | CI run |
+| dnl | <= 0.5 LSB | missed: 71 (tt), 139 (ss_hot), 108 (ss_cold), 15 LSB (ff_cold) | every corner | CI run |
+| dnl_mismatch | <= 0.5 LSB | missed: 52 to 78 LSB over 8 samples | tt | CI run |
+| dnl_worst (project) | <= 0.5 LSB | missed: 58 (tt), 212 (ss_hot), 103 (ss_cold), 14.8 LSB (ff_cold) | every corner | CI run |
+| settle | <= 0.5 LSB | missed: 301 (tt), 332 (ss_hot), 163 (ss_cold), 12.4 LSB (ff_cold) | every corner | CI run |
+| ledger_circulation (project) | <= 0.3 mV | missed: 4.29 mV | tt | CI run |
+| ledger_digit (project) | <= 0.1 % | missed: 91 % | tt | CI run |
+| droop | <= 0.5 LSB | met: 0.125 (tt), 0.151 (ss_hot, ss_cold), 0.157 LSB (ff_cold), at 110 C | every corner | `make sim BENCH=droop CORNER=C`, 92eeb2d |
+| power | <= 10 mW | met: 7.34 mW | tt | CI run |
+| unit_skew | <= 0.1 % | missed: 1.52 (tt), 6.8 (ss_hot), 3.1 (ss_cold), 0.64 % (ff_cold) | every corner | CI run |
+| unit_drawn | <= 0.1 % | no layout; schematic 0.75 (tt), 1.7 (ss_hot), 0.95 (ss_cold), 0.86 % (ff_cold) | every corner | CI run |
+| pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run (copies of the switch networks, `notes/stability-real-blocks.md`) |
+| pm_integrator | >= 45 deg | met: 70.9-73.5 deg | every corner | as above |
+| pm_buffer | >= 45 deg | met: 76.4-86.4 deg | every corner | as above |
+| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
+| powerup (project) | <= 50 mV | met: 19.7 (tt), 14.2 (ss_hot), 12.5 (ss_cold), 34.4 mV (ff_cold) | every corner | `make sim BENCH=powerup CORNER=C`, 92eeb2d |
+| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns | every corner | CI run |
+| sequencer_cases (project) | 0 | met: 0 failures | | CI run |
 | inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
+
+One conversion of code 300 at tt (`make code CODE=300`, ad7f734) holds 0.9525 V against 1.0859 V, an error of -68.3 LSB.
+
+The conversion misses because T4 rings and has not settled at the end of its 100 ns: C1 and C2 discharge
+through OTA1's output and C3 and C4 through OTA2's, and each follower's loop meets the integrator's on the
+summing node (`notes/dac-transfer-ringing.md`). A part of every digit step then follows the running sum,
+and the ledger fits a radix of 4.05 instead of 4 at tt.
+
+The CI run took 93 minutes on 8 cores (559 CPU-minutes), with other simulations sharing the machine for part of it; the longest runs are the whole-DAC benches, about 2 CPU
+minutes a frame (dnl_worst: nine frames, four corners).
 
 ## Running it
 
 Tools the project needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, the IHP SG13G2
 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
-sign-off command. Its last line is the verdict; only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+sign-off command. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
 that everything that failed is on `signoff/pending`.
 
-One conversion run at the typical corner (codes 0, 256, 512, 768, 1023):
+One code converted at the typical corner, printing vout, its ideal value and the error in LSB (about
+five minutes of CPU):
 
-    make rtl && make sim BENCH=convert CORNER=tt
+    make code CODE=300
 
 The tests (the measurement code's tests, then `signoff run`, whole, on each configuration in `signoff/`):
 
     make test
 
-`.ci/run` installs what these use and runs `make test`. `make lock` refreshes the committed copy of the
-locked limits; nothing that `make test` runs reads outside the project.
+`.ci/run` installs what these use and runs `make test`. `make sim BENCH=NAME CORNER=tt` runs one bench of
+`signoff/maecid.toml` while designing. `make lock` refreshes the committed copy of the locked limits;
+nothing that `make test` runs reads outside the project.
 
 ## Layout of the project
 
@@ -91,8 +109,9 @@ locked limits; nothing that `make test` runs reads outside the project.
 |---|---|
 | `spice/` | one block a file: `ota_fc`, `amp2`, `bias`, `tg`, `lvlshift`, `driver`, `monitor`, `ladder`, `ucg_core`, `integrator`, `hold`, and the top `maecid` |
 | `rtl/` | the sequencer `maecid_seq.sv` and its d_cosim shell |
-| `benches/` | one ngspice deck a row, their post scripts, `dac.py` (load schedules), `seq_cases.sv` |
-| `tools/measure.py` | waveform measurements (DNL, unit spread, settling, drift), tested in `tests/` |
+| `benches/` | one ngspice deck a row, their post scripts, `dac.py` (load schedules and a clock model of the sequencer), `seq_cases.sv` |
+| `tools/measure.py` | waveform measurements (DNL, unit spread, settling, drift, the ledger's fits), tested in `tests/` |
 | `signoff/` | `maecid.toml`, the locked `maecid.limits.toml`, `pending` |
-| `doc/design_review.rst`, `docs/review.md` | the design review and the status of each of its fixes |
+| `sweeps/` | `code.toml`, the one-code run of `make code`, kept out of the sign-off run |
+| `doc/` | `design_review.rst` (the review table and the status of each fix) and `datasheet.md` |
 | `notes/` | one note a design failure met: symptom, cause, fix |

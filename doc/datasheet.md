@@ -1,19 +1,24 @@
 # maecid datasheet (first cut, schematic)
 
 maecid converts a 10-bit code into the VID reference of a voltage regulator: vout = 0.5 V + code x
-VREF / 1024. A conversion takes one 27-clock frame; the held output changes only at the end of a frame.
+VREF / 1024, ratiometric to VREF. A conversion takes one 27-clock frame and the held output changes only
+at the end of a frame. Every frame is paired with a null conversion (all digits zero) held on its own
+capacitor, and the hold subtracts the two, so that charge a frame adds whatever the code cancels.
 
 **Noise.** Every charge error of the most significant digit reaches the output 256 times larger. The kT/C
-noise of the first circulations is estimated at about 10 LSB rms of frozen error per word (an estimate from
-hand analysis of the capacitor sizes; ngspice transients are noiseless and the .noise estimate of the model
-is not built yet). The held output is converted again every 512 idle clocks (51.2 us), so this error is
-redrawn at each refresh.
+noise of the first circulations is estimated at about 10 LSB rms of frozen error per word, from hand
+analysis of the capacitor sizes. It is an estimate: ngspice transients are noiseless, and the .noise
+estimate of the real-number model is not built yet. The held value is converted again every 512 clocks,
+so the error is redrawn at each refresh.
+
+**Status.** The conversion does not yet meet its accuracy rows (convert, zero, dnl, settle); the
+characteristics below say which rows are met and the README's results table names the run of each.
 
 ## Pins
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| vref | in | analog | reference, 2.000 V; the output is ratiometric to it |
+| vref | in | analog | reference, 2.000 V; draws about 0.19 mA |
 | vout | out | analog | held output, 0.5-2.5 V, into 10 pF in parallel with 1 Mohm |
 | clk | in | 1.2 V | 10 MHz clock; a phase is one clock |
 | rst_n | in | 1.2 V | asynchronous reset, active low |
@@ -26,27 +31,31 @@ redrawn at each refresh.
 
 ## Operation
 
-After reset the sequencer waits 64 clocks for the bias, then converts code 0 by itself. Until that first
-word is held, and whenever vddl is below about 0.8 V, every capacitor is shorted, every amplifier runs at
-unity and vout follows vlo (0.5 V). A load when idle is held 28 to 30 clocks later. A load during a frame
-restarts it unless the frame has reached its two hold phases, in which case the new frame follows at once;
-the last load wins. With no load, the stored code is converted again after 512 idle clocks; busy stays low.
+After reset the sequencer waits 16 clocks for the bias, keeps C1..C4 in their rest connection for 4
+clocks, converts a null word and then code 0 (or the code of a load seen meanwhile). Until that first word
+is held, vout is preset to VREF/4 (0.5 V) by resistors around the hold buffer, and the same preset holds
+whenever vddl is below about 0.8 V, which also resets the sequencer. A load when idle is held about 28
+clocks later (2.8 us). A load during a word frame restarts it unless the frame has reached its hold
+phases; a load during the first null waits for it. A null is converted every 512 clocks, and the stored
+word is converted again 512 clocks after the last word; busy stays low through both.
 
 ## Characteristics
 
-Schematic, with estimated wire loads, circuit at commit cf23ca1; the runs are those of the README's
-results table, where each figure names its command and commit.
+Schematic, with estimated wire loads, at the runs of the README's results table, where each figure names
+its command and commit.
 
 | parameter | condition | value |
 |---|---|---|
-| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 9.45 mW (9.45 from vdd) |
-| held-output drift | 100 us, 110 C | 0.003 LSB |
-| bias start-up | after a 100 ns supply ramp reaches 90 % | 0.16-0.36 us |
-| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 24 mV |
+| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.34 mW |
+| held-output drift | 100 us, 110 C, refresh held off | 0.125-0.157 LSB |
+| bias start-up | after a 100 ns supply ramp reaches 90 % | 0.17-0.40 us |
+| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 12-34 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
-| load to held output | idle | 2.95 us (28 to 30 clocks; Icarus run of rtl/maecid_seq.sv with the settle schedule, and `make seq-cases`, at d2c4af0) |
-| load to held output | load while the frame is in its hold phases | 3.05 us (same runs) |
-| code-0 output | 27 C | 0.09 V (target 0.5 V): not yet working, see the README |
+| load to held output | idle | 2.8 us (28 clocks) |
+| code-0 output | tt, 27 C | 0.426 V (target 0.5 V): not met |
+| largest error at codes 0, 256, 512, 768, 1023 | tt | 86.6 LSB: not met |
+| unit charge | tt, unit bench | 15.63 fC (LSB x Cy = 15.64 fC) |
 
-The conversion itself does not yet meet its rows: every code is held near the low rail. Until it does,
-this page describes the interface and the blocks that work.
+What is not met: convert, zero and its mismatch samples, dnl and its samples, dnl_worst, settle, the
+ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
+model, the sequencer's bench, reset test and flow, and the drawn core are not built.
