@@ -46,15 +46,15 @@ conversion does not yet meet its accuracy rows. The results table says which row
 Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
 `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
 `notes/dac-reltol.md`) at commit 8cf94a8; the hold buffer's reference filter changed after it (92eeb2d,
-50 to 20 kohm), which moved vout by about 80 mV at tt; the powerup, droop and zero rows were run again after
+50 to 20 kohm), which moved vout by about 80 mV at tt; the powerup, droop, zero and convert_typical rows were run again after
 it, and the other whole-DAC figures are still those of 8cf94a8.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| convert_typical | <= 8 LSB | missed: 86.6 LSB | tt | CI run |
+| convert_typical | <= 8 LSB | missed: 110.3 LSB (86.6 at 8cf94a8 in the CI run) | tt | `make sim BENCH=convert CORNER=tt`, ed4edba |
 | convert | <= 8 LSB | missed: 218 (ss_hot), 226 (ss_cold), 609 LSB (ff_cold) | corners | CI run |
 | zero | +-15 mV | met at tt: +6.8 mV (`make sim BENCH=zero CORNER=tt`, ed4edba); missed: +272 (ss_hot), -239 (ss_cold), +834 mV (ff_cold) | every corner | CI run, corners other than tt |
-| zero_mismatch | +-15 mV | missed: -11.6 to +50.5 mV over the first 15 of 16 samples, 7 of them outside | tt | `signoff sim signoff/maecid.toml zero --corner tt`, ed4edba |
+| zero_mismatch | +-15 mV | missed: -11.6 to +50.5 mV over the 16 samples, 8 of them outside | tt | `signoff sim signoff/maecid.toml zero --corner tt`, ed4edba |
 | dnl | <= 0.5 LSB | missed: 71 (tt), 139 (ss_hot), 108 (ss_cold), 15 LSB (ff_cold) | every corner | CI run |
 | dnl_mismatch | <= 0.5 LSB | missed: 52 to 78 LSB over 8 samples | tt | CI run |
 | dnl_worst (project) | <= 0.5 LSB | missed: 58 (tt), 212 (ss_hot), 103 (ss_cold), 14.8 LSB (ff_cold) | every corner | CI run |

@@ -53,7 +53,7 @@ its command and commit.
 | break-before-make window | every corner | 5.8-13.3 ns |
 | load to held output | idle | 2.8 us (28 clocks) |
 | code-0 output | tt, 27 C | 0.507 V (target 0.5 V +- 15 mV); mismatch samples -11.6 to +50.5 mV off: not met |
-| largest error at codes 0, 256, 512, 768, 1023 | tt | 86.6 LSB: not met |
+| largest error at codes 0, 256, 512, 768, 1023 | tt | 110.3 LSB: not met |
 | unit charge | tt, unit bench | 15.63 fC (LSB x Cy = 15.64 fC) |
 
 What is not met: convert, zero and its mismatch samples, dnl and its samples, dnl_worst, settle, the
