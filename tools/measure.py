@@ -349,7 +349,8 @@ def frame_starts(time, control, threshold, period, first_edge, circulations=4):
 
     The control is low through the two Z phases and high from the first digit's U1; it then drops for
     one phase (C) before each circulation's T4, every five phases. A rise after more than 1.75 low phases
-    (or after a low start) that stays high for three phases (U1, U2, Td) starts a frame two clock periods
+    (or after a low start) that stays high through U1, U2 and Td (2 to 3.5 periods, since the rise lags its
+    edge by the switch delay) starts a frame two clock periods
     earlier; a high stretch of another length (a rest state before the first frame) starts none. The T4
     rises that follow a frame's start are checked.
     """
