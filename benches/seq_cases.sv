@@ -16,6 +16,7 @@ module seq_cases;
     maecid_seq #(.WAIT_CLOCKS(WAIT), .REST_CLOCKS(REST), .NULL_CLOCKS(AGE), .REFRESH_CLOCKS(AGE)) dut (.*);
 
     localparam int HA = 0, HB = 1, D = 16, IR = 17, T = 10, I = 15;
+    localparam int N1 = 2, N2 = 3, F3 = 8, F4 = 9, SU = 12, SD = 13, SR = 14;
     localparam int WT0 = 18, WB0 = 19, WT1 = 20, WB1 = 21, NT0 = 22, NB0 = 23, NT1 = 24, NB1 = 25;
     localparam int FW0 = 26, FW1 = 27, FN0 = 28, FN1 = 29, PR = 30;
 
@@ -49,7 +50,7 @@ module seq_cases;
             check(!closed[PR] || (closed[FW0] && closed[FN0]), "preset without word 0 and null 0");
             check(!closed[PR] || !(dut.state == 3 && !dut.null_frame && dut.phase > 1),
                   "preset resistors closed in a word frame");
-            check(!(closed[T] && closed[IR]), "c1..c4 on s with the integrator at unity");
+            check(!(closed[T] && closed[IR]) || (closed[HA] && closed[HB]), "c1..c4 on s with the integrator at unity outside Z");
             check(!(closed[WB0] && !closed[WT0]) && !(closed[WB1] && !closed[WT1])
                   && !(closed[NB0] && !closed[NT0]) && !(closed[NB1] && !closed[NT1]),
                   "vcm side closed with the vint side open");
@@ -189,6 +190,27 @@ module seq_cases;
         #2 check(closed[WT0] && !closed[WB0], "vcm side opens at the middle of h2");
         @(posedge clk);
         #2 check(!closed[WT0] && closed[FW0] && !closed[FW1], "vint side opens as the word flips");
+
+        // every digit leaves T4 alike: through the first half of each U1 only the loop-holds, the rest
+        // step and Cy's feedback are closed; the step and any idle capacitor follow at its middle
+        // (code 890: digits 1 2 0 -1 -2, so unit and idle sides on both amplifiers)
+        pulse_load(10'd890);
+        wait (dut.state == 3 && dut.phase == 2);   // the controls show the second Z
+        #2 check(closed[T] && closed[N1] && closed[F4] && closed[D] && closed[IR],
+                 "c1..c4 not on s in the first half of the second Z");
+        @(negedge clk);
+        #2 check(!closed[T] && !closed[N1] && !closed[F4] && closed[D] && closed[IR],
+                 "c1..c4 still on s in the second half of the second Z");
+        for (int k = 0; k < 5; k++) begin
+            wait (dut.state == 3 && dut.phase == 3 + 5 * k);   // the controls lag the state by a clock
+            #2 check(closed[17:0] == 18'((1 << HA) | (1 << HB) | (1 << SR) | (1 << I)),
+                     $sformatf("digit %0d: first half of U1 is %b", 4 - k, closed[17:0]));
+            @(negedge clk);
+            #2 check(closed[SU] || closed[SD], $sformatf("digit %0d: no step in the second half of U1", 4 - k));
+            check(closed[HA] != (closed[N1] || closed[N2]) && closed[HB] != (closed[F3] || closed[F4]),
+                  $sformatf("digit %0d: a side with neither loop-hold nor a capacitor in U1", 4 - k));
+            @(posedge clk);
+        end
 
         // a load when idle: held 27 to 30 clocks later
         repeat (3) @(posedge clk);

@@ -222,7 +222,8 @@ module maecid_seq #(
             pattern[T]  = 1'b1;  pattern[SR] = 1'b1;
             pattern[I]  = 1'b1;
         end else if (phase < 2) begin
-            // Z: Cy emptied between a and b, C1..C4 left at rest
+            // Z: Cy emptied between a and b; C1..C4 are put at rest in the first half of the second Z
+            // (first_half below)
             pattern[HA] = 1'b1;  pattern[HB] = 1'b1;
             pattern[D]  = 1'b1;  pattern[IR] = 1'b1;
             pattern[SR] = 1'b1;
@@ -292,27 +293,49 @@ module maecid_seq #(
         end
     end
 
-    // switches closed in the safe state take active-low controls, so that all-zero outputs,
-    // as at power-up, already mean the safe state; the drivers make the non-overlap
-    logic [BITS-1:0] closed, sampling;
+    // first half of U1: every digit leaves T4 the same way, both amplifiers on loop-hold, no step
+    // and C1..C4 off, so that the charge of the opening transfer switches splits alike whatever the
+    // digit; the idle capacitors join their loops and the inputs step at the middle of U1.
+    // First half of the second Z: C1..C4 on s with the integrator still at unity, which takes whatever
+    // the last frame's transfers left on them, so that every frame starts from rest; not in the first
+    // Z, where Cy's dump shakes a and b; they leave s at the middle of the phase, with s still driven,
+    // and then float into U1 as after every T4
+    localparam logic [BITS-1:0] LOOP_HOLD = (31'(1) << HA) | (31'(1) << HB) | (31'(1) << SR) | (31'(1) << I);
+    localparam logic [BITS-1:0] HOLD_BITS = (31'(1) << FW0) | (31'(1) << FW1) | (31'(1) << FN0)
+                                          | (31'(1) << FN1) | (31'(1) << PR);
+    localparam logic [BITS-1:0] ON_S = (31'(1) << N1) | (31'(1) << N2) | (31'(1) << F3) | (31'(1) << F4)
+                                     | (31'(1) << T);
+    logic u1, z2;
+    logic [BITS-1:0] first_half;
+    assign u1 = state == FRAME && phase >= 2 && phase < H1 && step == 3'd2;
+    assign z2 = state == FRAME && phase == 1;
+    assign first_half = u1 ? LOOP_HOLD | (pattern & HOLD_BITS) : z2 ? pattern | ON_S : pattern;
+
+    // second half: as the phase's pattern, except at the end of H2, where the vcm-side sampling
+    // switch opens half a clock before the vint side, so that the charge of the vint-side switch,
+    // which depends on the code, stays off the capacitor
+    logic [BITS-1:0] second_half;
+    assign second_half = frame_done ? pattern & ~BOTTOMS : pattern;
+
+    // switches closed: a flop on each clock edge, their exclusive-or the output, so that a bit
+    // changes only at the edge that sets it. Switches closed in the safe state take active-low
+    // controls, so that all-zero outputs, as at power-up, already mean the safe state; the drivers
+    // make the non-overlap
+    logic [BITS-1:0] rise, fall, later;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            closed   <= SAFE;
-            sampling <= '0;
+            rise  <= SAFE;
+            later <= SAFE;
         end else begin
-            closed   <= pattern;
-            sampling <= frame_done ? pattern & BOTTOMS : '0;
+            rise  <= first_half ^ fall;
+            later <= second_half;
         end
     end
-
-    // the vcm-side sampling switch opens half a clock before the vint side, at the middle of H2,
-    // so that the charge of the vint-side switch, which depends on the code, stays off the capacitor
-    logic [BITS-1:0] released;
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) released <= '0;
-        else        released <= sampling;
+        if (!rst_n) fall <= '0;
+        else        fall <= later ^ rise;
     end
 
-    assign ctl = (closed & ~released) ^ SAFE;
+    assign ctl = rise ^ fall ^ SAFE;
 
 endmodule

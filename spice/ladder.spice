@@ -30,7 +30,13 @@ xrv7 v6 v7 vss rppd w=2u l=10.2u
 xrv8 v7 vss vss rppd w=2u l=10.2u
 xcv vcm vss cap_cmim w=80u l=80u               ; about 10 pF
 
-* hold buffer reference: vcm through a 0.2 us filter, so the sampling kicks on vcm reach vout only smoothed
-xrh vcm vcm_h vss rppd w=2u l=154u             ; 20 kohm: 0.2 us with xch, and little drop for the leakage of its own well at 110 C
+* hold buffer reference: its own 0.75 vref divider, 20 kohm at the tap, and a 0.2 us filter, so that the
+* sampling kicks on vcm reach vout only smoothed, and the buffer's own input kicks never reach vcm (hung on
+* vcm through a resistor, they dragged the integrator's reference by 0.1 mV for a microsecond, which the
+* first digit's transfer turned into 60 mV of vout)
+xrh1 vref vcm_h vss rppd w=2u l=204u           ; four equal units, 26.7 kohm each: 0.75 vref, 19 uA
+xrh2 vcm_h h2 vss rppd w=2u l=204u
+xrh3 h2 h3 vss rppd w=2u l=204u
+xrh4 h3 vss vss rppd w=2u l=204u
 xch vcm_h vss cap_cmim w=80u l=80u             ; about 10 pF
 .ends ladder
