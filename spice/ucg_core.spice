@@ -31,11 +31,15 @@ xc4 far4 near4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
 
 * chain-middle compensation: the middle of each chain (far1-near2, far3-near4) carries about 0.13 pF of
 * bottom plate and junctions, whose charge the o-side capacitor of the chain must also carry, so each
-* transfer takes 4.05 q instead of 4 q; a capacitor from the middle to the chain's driven end takes that
-* charge back. On the b side it sits across C4 only in C (far3 is on o2 in every other role); on the a
-* side it is also across C1 in T4, where it gives its charge back a second time, hence half the size
-xcc1 far1 o1 cap_cmim w=8.2u l=8.2u      ; 0.10 pF
-xcc2 far3 o2 cap_cmim w=11.5u l=11.5u    ; 0.20 pF
+* transfer took 4.05 q instead of 4 q; a capacitor switched across the o-side capacitor in C only takes
+* that charge back. Outside C its free plate sits on the OTA output, so it holds nothing and never drags a
+* floating capacitor after an output that swings in a break-before-make gap
+xcc1 ccm1 o1 cap_cmim w=11.5u l=11.5u        ; 0.2 pF
+xcc2 ccm2 o2 cap_cmim w=11.5u l=11.5u
+xccs1 ccm1 far1 ch ch_b vdd vss tg wn=1u wp=2.5u   ; smallest: on the chain's middle
+xccs2 ccm2 far3 ch ch_b vdd vss tg wn=1u wp=2.5u
+xccr1 ccm1 o1 t t_b vdd vss tg wn=1u wp=2.5u       ; emptied while c1..c4 are on s, never with ch
+xccr2 ccm2 o2 t t_b vdd vss tg wn=1u wp=2.5u
 
 * loop-hold: the OTA follows its own input
 xha a o1 ha ha_b vdd vss tg wn=8u wp=20u   ; carries the Cy dump in Z and the transfer charge
