@@ -45,10 +45,12 @@ First round (R1-R10)
    * - R4
      - A receiver's switch charge has one sign whatever the unit's, so a digit adds nonlinearly.
      - high
-     - Same switch events in every digit: a receiver or an idle capacitor on each side in U2.
-     - ledger (ledger_digit), convert, zero
-     - Open: the ledger shows a digit step that departs from digit x unit by up to 91 % of a unit at tt
-       (ledger_digit); the departure follows the running sum, see F2 and F14.
+     - Same switch events in every digit: a receiver or an idle capacitor on each side in U2; and U1 in two
+       halves, so that every digit leaves T4 alike and the idle capacitors join at its middle
+       (notes/dac-receiver-island.md).
+     - ledger (ledger_digit), convert, zero; seq_cases (first half of every U1)
+     - Open: ledger_digit 19.6 % at tt (91 % before the split U1); a first digit of -1 still lands 6 % large,
+       from OTA2's output dragging a B-side plate through a switching gap (notes/dac-gap-drag.md).
    * - R5
      - The integrator was sized only at beta = 1/9 and is unstable at beta = 1.
      - high
@@ -67,13 +69,16 @@ First round (R1-R10)
      - medium
      - Top plates on the moving side; the signed-digit worst transitions have their own row.
      - ledger (radix_error_pct), dnl, dnl_worst
-     - Open: the ledger fits a radix error of -1.3 % at tt, mostly the unsettled T4 (F2).
+     - Open: the chain middles and Cy's VINT plate gave a radix of 4.05 at tt; a 0.2 pF capacitor switched
+       across each chain's o-side capacitor in C takes that charge back (notes/dac-chain-middle.md): the
+       ledger fits -0.13 % at tt; dnl and dnl_worst in the sign-off run.
    * - R8
      - The code-0 budget did not close.
      - medium
      - Itemised budget: radix, constant charge a digit, gain, offsets, ladder; the null conversion (R11).
      - zero, zero_mismatch
-     - Open.
+     - Met at tt: zero -1.5 mV and its 16 mismatch samples -10.6 to +0.5 mV (CI run, 372d894); open at
+       the other corners (0.43-0.72 V).
    * - R9
      - With vddl low any switch set can close; nothing converts after reset; a load before the bias or
        during a frame holds a wrong word.
@@ -147,15 +152,17 @@ First whole-DAC runs (F1-F14)
        ff 0 C (notes/tg-charge-balance.md); mirrored widths on A and B; the null conversion; the ledger
        bench with its two rows.
      - ledger, zero, convert
-     - Open: the constant a circulation fell from 8.9 to 4.3 mV at tt (ledger_circulation 0.3 mV).
+     - Open: the constant a circulation is 3.5 mV at tt (ledger_circulation 0.3 mV); with the first
+       digit's constant it leaves the null word's VINT within 0.1 V of VCM at tt, where the subtraction
+       holds.
    * - F2
      - The integrator's transfer settles with a 26 ns time constant, so units read 3 % low at 100 ns.
      - high
      - amp2 with a 185 uA tail: beta-0.2 crossover 27 MHz at tt, 19.5 MHz at ss_hot; unit benches read at
        the end of a 100 ns transfer.
      - amp2_loops, unit, ledger
-     - Open: the amplifier meets it, but T4 rings and is not settled at 100 ns, because C1 and C2 discharge
-       through one OTA's output (about 0.55 kohm) and the switches (notes/dac-transfer-ringing.md).
+     - Met for the units; the tail T4 leaves on C1..C4 reaches Cy at the next Td and is not lost
+       (notes/dac-transfer-ringing.md); what the last Td of a frame leaves is taken off in Z.
    * - F3
      - The OTA input pair (0.95 pF at A and B) adds 10 % to the unit.
      - high
@@ -212,15 +219,16 @@ First whole-DAC runs (F1-F14)
      - high
      - As F1 and F2.
      - ledger
-     - Open (see F1, F2).
+     - Open (see F1, R7): radix error -0.13 % at tt.
    * - F12
      - Connecting a hold capacitor clips the integrator and pulls vcm down; the bottom plate opens before
        either has recovered.
      - high
      - The hold's vcm side opens at mid-H2; vcm from a 2 kohm, 10 pF tap; the buffer's reference on its own
-       0.5 us filtered tap.
+       0.75 VREF divider with a 0.2 us filter.
      - hold, convert, zero
-     - Open: the hold bench shows the kick on vcm.
+     - Open: the hold bench shows the kick on vcm; the buffer's reference now has its own divider, so its
+       kicks no longer drag vcm (notes/dac-hold-reference-drag.md).
    * - F13
      - The clean-clone sign-off run took 151 minutes.
      - high
@@ -232,7 +240,7 @@ First whole-DAC runs (F1-F14)
      - high
      - The constant a circulation first (F1); then the null.
      - ledger, convert, zero
-     - Open: the null word ends about 0.26 V below VCM at tt.
+     - Open: the null word ends within 0.1 V of VCM at tt (ledger); ledger_circulation still misses (F1).
 
 Null conversion (R11-R16)
 -------------------------
@@ -257,9 +265,10 @@ Null conversion (R11-R16)
    * - R12
      - The first frame after the safe state starts with C1..C4 shorted.
      - high
-     - Four rest clocks with C1..C4 on S before the first Z.
-     - seq_cases, zero
-     - Built.
+     - Four rest clocks with C1..C4 on S before the first Z, and C1..C4 on S in the first half of every
+       frame's second Z, which takes what the last frame left (notes/dac-frame-memory.md).
+     - seq_cases, zero, convert
+     - Built; the code-512 word lands within 1.7 LSB of the null at tt (convert).
    * - R13
      - No valid null is guaranteed after reset or a vddl dip.
      - high

@@ -45,41 +45,48 @@ conversion does not yet meet its accuracy rows. The results table says which row
 
 Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
 `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
-`notes/dac-reltol.md`) at commit 8cf94a8; the hold buffer's reference filter changed after it (92eeb2d,
-50 to 20 kohm), which moved vout by about 80 mV at tt; the powerup, droop, zero and convert_typical rows were run again after
-it, and the other whole-DAC figures are still those of 8cf94a8.
+`notes/dac-reltol.md`) at commit 372d894; the rows still running when this table was written (dnl_worst at
+ss_cold and ff_cold, the stability and start-up rows, drivers) are in that run's report, and their earlier
+figures are kept below where the blocks they measure did not change.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| convert_typical | <= 8 LSB | missed: 110.3 LSB (86.6 at 8cf94a8 in the CI run) | tt | `make sim BENCH=convert CORNER=tt`, ed4edba |
-| convert | <= 8 LSB | missed: 218 (ss_hot), 226 (ss_cold), 609 LSB (ff_cold) | corners | CI run |
-| zero | +-15 mV | met at tt: +6.8 mV (`make sim BENCH=zero CORNER=tt`, ed4edba); missed: +272 (ss_hot), -239 (ss_cold), +834 mV (ff_cold) | every corner | CI run, corners other than tt |
-| zero_mismatch | +-15 mV | missed: -11.6 to +50.5 mV over the 16 samples, 8 of them outside | tt | `signoff sim signoff/maecid.toml zero --corner tt`, ed4edba |
-| dnl | <= 0.5 LSB | missed: 71 (tt), 139 (ss_hot), 108 (ss_cold), 15 LSB (ff_cold) | every corner | CI run |
-| dnl_mismatch | <= 0.5 LSB | missed: 52 to 78 LSB over 8 samples | tt | CI run |
-| dnl_worst (project) | <= 0.5 LSB | missed: 58 (tt), 212 (ss_hot), 103 (ss_cold), 14.8 LSB (ff_cold) | every corner | CI run |
-| settle | <= 0.5 LSB | missed: 301 (tt), 332 (ss_hot), 163 (ss_cold), 12.4 LSB (ff_cold) | every corner | CI run |
-| ledger_circulation (project) | <= 0.3 mV | missed: 4.29 mV | tt | CI run |
-| ledger_digit (project) | <= 0.1 % | missed: 91 % | tt | CI run |
-| droop | <= 0.5 LSB | met: 0.125 (tt), 0.151 (ss_hot, ss_cold), 0.157 LSB (ff_cold), at 110 C | every corner | `make sim BENCH=droop CORNER=C`, 92eeb2d |
-| power | <= 10 mW | met: 7.34 mW | tt | CI run |
-| unit_skew | <= 0.1 % | missed: 1.52 (tt), 6.8 (ss_hot), 3.1 (ss_cold), 0.64 % (ff_cold) | every corner | CI run |
-| unit_drawn | <= 0.1 % | no layout; schematic 0.75 (tt), 1.7 (ss_hot), 0.95 (ss_cold), 0.86 % (ff_cold) | every corner | CI run |
-| pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run (copies of the switch networks, `notes/stability-real-blocks.md`) |
+| convert_typical | <= 8 LSB | missed: 19.5 LSB (code 256; 110 LSB at ed4edba) | tt | CI run |
+| convert | <= 8 LSB | missed: 369 (ss_hot), 218 (ss_cold), 1331 LSB (ff_cold) | corners | CI run |
+| zero | +-15 mV | met at tt: -1.5 mV; missed: +721 (ss_hot), +425 (ss_cold), +517 mV (ff_cold) | every corner | CI run |
+| zero_mismatch | +-15 mV | met: -10.6 to +0.5 mV over the 16 samples | tt | CI run |
+| dnl | <= 0.5 LSB | missed: 13.0 (tt), 190 (ss_hot), 89 (ss_cold), 152 LSB (ff_cold) | every corner | CI run |
+| dnl_mismatch | <= 0.5 LSB | missed: 10.6 to 15.4 LSB over 8 samples | tt | CI run |
+| dnl_worst (project) | <= 0.5 LSB | missed: 17.1 (tt), 314 LSB (ss_hot) | every corner | CI run |
+| settle | <= 0.5 LSB | missed: 48.8 (tt), 711 (ss_hot), 834 (ss_cold), 1322 LSB (ff_cold) | every corner | CI run |
+| ledger_circulation (project) | <= 0.3 mV | missed: 3.54 mV | tt | CI run |
+| ledger_digit (project) | <= 0.1 % | missed: 19.6 % (91 % at 8cf94a8); radix error -0.13 % (-1.3 %) | tt | CI run |
+| droop | <= 0.5 LSB | met: 0.109 (tt), 0.121 LSB (ss_hot, ss_cold), at 110 C | every corner | CI run |
+| power | <= 10 mW | met: 7.35 mW | tt | CI run |
+| unit_skew | <= 0.1 % | missed: 6.9 (ss_hot), 3.2 (ss_cold), 0.83 % (ff_cold) | every corner | CI run |
+| unit_drawn | <= 0.1 % | no layout; schematic 1.8 (ss_hot), 1.0 (ss_cold), 0.74 % (ff_cold) | every corner | CI run |
+| pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run at 8cf94a8 (copies of the switch networks, `notes/stability-real-blocks.md`) |
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg | every corner | as above |
-| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
-| powerup (project) | <= 50 mV | met: 19.7 (tt), 14.2 (ss_hot), 12.5 (ss_cold), 34.4 mV (ff_cold) | every corner | `make sim BENCH=powerup CORNER=C`, 92eeb2d |
-| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns | every corner | CI run |
+| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run at 8cf94a8 |
+| powerup (project) | <= 50 mV | met: 8.5 (tt), 12.0 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
+| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns | every corner | CI run at 8cf94a8 |
 | sequencer_cases (project) | 0 | met: 0 failures | | CI run |
 | inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
 
-One conversion of code 300 at tt (`make code CODE=300`, ad7f734) holds 0.9525 V against 1.0859 V, an error of -68.3 LSB.
+One conversion of code 300 at tt (`make code CODE=300`, ad7f734, before the repairs above) held 0.9525 V against 1.0859 V; not run again.
 
-The conversion misses because T4 rings and has not settled at the end of its 100 ns: C1 and C2 discharge
-through OTA1's output and C3 and C4 through OTA2's, and each follower's loop meets the integrator's on the
-summing node (`notes/dac-transfer-ringing.md`). A part of every digit step then follows the running sum,
-and the ledger fits a radix of 4.05 instead of 4 at tt.
+What the conversion at tt was missing, and what was done (each in `notes/`): a unit digit's receiver
+floated as an island that kept its switches' opening charge, which an idle capacitor did not
+(`dac-receiver-island.md`: every U1 now starts alike, the step and the idle capacitors follow at its
+middle); the chain's middle node made every T4 take 4.05 times the sum (`dac-chain-middle.md`: a 0.2 pF
+capacitor switched across the chain's o-side capacitor in C); the hold buffer's reference dragged the
+integrator's for a microsecond after each H (`dac-hold-reference-drag.md`: its own divider); and each frame
+kept on C1..C4 what the last one left (`dac-frame-memory.md`: C1..C4 on S in the first half of the second
+Z). What is left at tt: a first digit of -1 lands about 6 % large (code 256), because a B-side capacitor
+follows OTA2's output through the break-before-make gap before its near plate joins the summing node
+(`dac-gap-drag.md`, open, with a proposed switch order), and code 1023, whose VINT reaches 2.56 V, lands
+about 8 LSB low.
 
 The CI run took 93 minutes on 8 cores (559 CPU-minutes), with other simulations sharing the machine for part of it; the longest runs are the whole-DAC benches, about 2 CPU
 minutes a frame (dnl_worst: nine frames, four corners).

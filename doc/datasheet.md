@@ -46,16 +46,16 @@ its command and commit.
 
 | parameter | condition | value |
 |---|---|---|
-| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.34 mW |
-| held-output drift | 100 us, 110 C, refresh held off | 0.125-0.157 LSB |
+| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.35 mW |
+| held-output drift | 100 us, 110 C, refresh held off | 0.109-0.121 LSB |
 | bias start-up | after a 100 ns supply ramp reaches 90 % | 0.17-0.40 us |
-| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 12-34 mV |
+| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.0 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
 | load to held output | idle | 2.8 us (28 clocks) |
-| code-0 output | tt, 27 C | 0.507 V (target 0.5 V +- 15 mV); mismatch samples -11.6 to +50.5 mV off: not met |
-| largest error at codes 0, 256, 512, 768, 1023 | tt | 110.3 LSB: not met |
+| code-0 output | tt, 27 C | 0.4985 V (target 0.5 V +- 15 mV); 16 mismatch samples -10.6 to +0.5 mV off; the other corners 0.43-0.72 V off: not met |
+| largest error at codes 0, 256, 512, 768, 1023 | tt | 19.5 LSB (code 256): not met |
 | unit charge | tt, unit bench | 15.63 fC (LSB x Cy = 15.64 fC) |
 
-What is not met: convert, zero and its mismatch samples, dnl and its samples, dnl_worst, settle, the
+What is not met: convert, zero at the corners other than tt, dnl and its samples, dnl_worst, settle, the
 ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
 model, the sequencer's bench, reset test and flow, and the drawn core are not built.
