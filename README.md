@@ -45,9 +45,10 @@ conversion does not yet meet its accuracy rows. The results table says which row
 
 Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
 `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
-`notes/dac-reltol.md`) at commit 372d894; the rows still running when this table was written (dnl_worst at
-ss_cold and ff_cold, the stability and start-up rows, drivers) are in that run's report, and their earlier
-figures are kept below where the blocks they measure did not change.
+`notes/dac-reltol.md`) at commit 372d894, verdict SIGNOFF FAIL: three runs gave no value (droop at ff_cold
+110 C, unit and unit_skew at tt, simulator convergence, not yet looked into) and zero_mismatch, then still
+on the pending list, passed; the list now carries both. Rows whose figures the report does not print
+in full are kept from the run at 8cf94a8 where their blocks did not change.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
@@ -57,14 +58,14 @@ figures are kept below where the blocks they measure did not change.
 | zero_mismatch | +-15 mV | met: -10.6 to +0.5 mV over the 16 samples | tt | CI run |
 | dnl | <= 0.5 LSB | missed: 13.0 (tt), 190 (ss_hot), 89 (ss_cold), 152 LSB (ff_cold) | every corner | CI run |
 | dnl_mismatch | <= 0.5 LSB | missed: 10.6 to 15.4 LSB over 8 samples | tt | CI run |
-| dnl_worst (project) | <= 0.5 LSB | missed: 17.1 (tt), 314 LSB (ss_hot) | every corner | CI run |
+| dnl_worst (project) | <= 0.5 LSB | missed: 17.1 (tt), 314 (ss_hot), 176 (ss_cold), 715 LSB (ff_cold) | every corner | CI run |
 | settle | <= 0.5 LSB | missed: 48.8 (tt), 711 (ss_hot), 834 (ss_cold), 1322 LSB (ff_cold) | every corner | CI run |
 | ledger_circulation (project) | <= 0.3 mV | missed: 3.54 mV | tt | CI run |
 | ledger_digit (project) | <= 0.1 % | missed: 19.6 % (91 % at 8cf94a8); radix error -0.13 % (-1.3 %) | tt | CI run |
-| droop | <= 0.5 LSB | met: 0.109 (tt), 0.121 LSB (ss_hot, ss_cold), at 110 C | every corner | CI run |
+| droop | <= 0.5 LSB | met: 0.109 (tt), 0.121 LSB (ss_hot, ss_cold), at 110 C; no value at ff_cold (the run stopped, timestep too small) | every corner | CI run |
 | power | <= 10 mW | met: 7.35 mW | tt | CI run |
-| unit_skew | <= 0.1 % | missed: 6.9 (ss_hot), 3.2 (ss_cold), 0.83 % (ff_cold) | every corner | CI run |
-| unit_drawn | <= 0.1 % | no layout; schematic 1.8 (ss_hot), 1.0 (ss_cold), 0.74 % (ff_cold) | every corner | CI run |
+| unit_skew | <= 0.1 % | missed: 6.9 (ss_hot), 3.2 (ss_cold), 0.83 % (ff_cold); no value at tt (operating point failed) | every corner | CI run |
+| unit_drawn | <= 0.1 % | no layout; schematic 1.8 (ss_hot), 1.0 (ss_cold), 0.74 % (ff_cold); no value at tt | every corner | CI run |
 | pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run at 8cf94a8 (copies of the switch networks, `notes/stability-real-blocks.md`) |
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg | every corner | as above |
@@ -88,8 +89,8 @@ follows OTA2's output through the break-before-make gap before its near plate jo
 (`dac-gap-drag.md`, open, with a proposed switch order), and code 1023, whose VINT reaches 2.56 V, lands
 about 8 LSB low.
 
-The CI run took 93 minutes on 8 cores (559 CPU-minutes), with other simulations sharing the machine for part of it; the longest runs are the whole-DAC benches, about 2 CPU
-minutes a frame (dnl_worst: nine frames, four corners).
+The CI run took 94 minutes on 8 cores (79 for the previous landing): the split U1 and Z add switch events,
+hence time points; the longest runs are the whole-DAC benches (dnl_worst: nine frames, four corners).
 
 ## Running it
 
