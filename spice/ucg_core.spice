@@ -32,8 +32,9 @@ xc4 far4 near4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
 * chain-middle compensation: the middle of each chain (far1-near2, far3-near4) carries about 0.13 pF of
 * bottom plate and junctions, whose charge the o-side capacitor of the chain must also carry, so each
 * transfer took 4.05 q instead of 4 q; a capacitor switched across the o-side capacitor in C only takes
-* that charge back. Outside C its free plate sits on the OTA output, so it holds nothing and never drags a
-* floating capacitor after an output that swings in a break-before-make gap
+* that charge back. It is emptied onto the OTA output while C1..C4 are on s (t) and otherwise touches no
+* storage capacitor, so it never drags a floating one after an output that swings in a break-before-make
+* gap; between t and ch its free plate floats
 xcc1 ccm1 o1 cap_cmim w=11.5u l=11.5u        ; 0.2 pF
 xcc2 ccm2 o2 cap_cmim w=11.5u l=11.5u
 xccs1 ccm1 far1 ch ch_b vdd vss tg wn=1u wp=2.5u   ; smallest: on the chain's middle

@@ -87,7 +87,7 @@ kept on C1..C4 what the last one left (`dac-frame-memory.md`: C1..C4 on S in the
 Z). What is left at tt: a first digit of -1 lands about 6 % large (code 256), because a B-side capacitor
 follows OTA2's output through the break-before-make gap before its near plate joins the summing node
 (`dac-gap-drag.md`, open, with a proposed switch order), and code 1023, whose VINT reaches 2.56 V, lands
-about 8 LSB low.
+10.4 LSB low (CI run).
 
 The CI run took 94 minutes on 8 cores (79 for the previous landing): the split U1 and Z add switch events,
 hence time points; the longest runs are the whole-DAC benches (dnl_worst: nine frames, four corners).
