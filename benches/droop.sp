@@ -86,8 +86,10 @@ xhold_lo vint_lo vcm_lo vcm_h_lo vref_lo vout_lo ib_buf_lo
 cload_lo vout_lo 0 10p
 rload_lo vout_lo 0 1meg
 
-* 100 ns steps at most through the hold, so the 1 us samples interpolate between close points
-.tran 1n {t_stop} 0 100n
+* 10 ns steps at most: the 1 us samples interpolate between close points, and at ff_cold 110 C a
+* 100 ns limit let a 4 ns step land on the high copy's output as it slewed past its level after
+* the flip, where the transient stopped with its timestep too small (notes/droop-flip-timestep.md)
+.tran 1n {t_stop} 0 10n
 .save v(vout_hi) v(vout_lo) v(fw1) i(vsupply_hi) i(vsupply_lo)
 
 .control

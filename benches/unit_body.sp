@@ -7,10 +7,12 @@
 .include spice/ota_fc.spice
 .include spice/amp2.spice
 
-* supply through a current meter; the reference through its source resistance
-vdd vdd_source 0 {vdd}
+* supply through a current meter; the reference through its source resistance. Both ramp up from
+* zero in the first 300 ns, where the operating point is trivial: from a full supply the bias's two
+* stable states leave ngspice without an operating point; the bias has started by the rest at 1 us
+vdd vdd_source 0 pwl(0 0 10n 0 300n {vdd})
 vidd vdd_source vdd 0
-vref vref_source 0 2.0
+vref vref_source 0 pwl(0 0 10n 0 300n 2.0)
 rref vref_source vref 10
 
 * references and bias; the hold's bias output into a diode like its amplifier's
