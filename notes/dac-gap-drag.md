@@ -9,8 +9,13 @@
   differs by about 10 mV from frame to frame (246 against 254-255 mV), 0.6 fC, which the first digit
   weighs 256 times. The same happens to near4 at the C-to-T4 edge, where f4 stays closed, and can happen
   at the middle of U1 when an idle capacitor joins its loop and f closes before n.
-- Fix: open. Proposed, not yet built or run: B-side far plates off o2 in the first half of T4 and Td
-  (they join after t and hb have closed, with OTA2 back in its loop), and in U1 the digit's capacitor put
-  on a or b by its near plate already in the first half, so that only the far plate joins the loop at
-  the middle (idle) or at U2 (unit) and no near plate ever joins a node while its far plate follows a
-  moving output.
+- Fix: open. Two switch orders were built and run (`signoff sim signoff/maecid.toml ledger --corner tt
+  --samples 0`, on 63ee56a with the sequencer changed), and both were taken out again:
+  - attempt 1, f3 and f4 open in the first half of T4 and of Td, closed at the middle: ledger_digit
+    487 % (from 19.6 %), unit -2.1 mV. The four-fold transfer of the b side then has only the second
+    50 ns of T4: at the end of T4 of digit 0 vint still rose 17 mV in 5 ns, and C3 and C4 kept 30 mV
+    each, which the next Td delivered (+43 mV for a digit of -2).
+  - attempt 2, the same in Td only: ledger_digit 23.2 %, digit residuals -159, -363, -28, +58, -472 uV
+    (from -183, -282, -28, +48, -397), and the null's Td step grew from 0.75-0.89 to 1.06-1.34 mV, which
+    the circulations carried to a null vint 237 mV above vcm (from 80 mV).
+  A different cure is needed: the far plates must stay on o2 for the whole transfer.
