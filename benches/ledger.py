@@ -43,8 +43,11 @@ def circulations(ends):
 
 
 def main():
-    wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "ledger.txt", ["v(xdac.vint)", "v(xdac.i)"])
-    time, vint, control = wave["time"], wave["v(xdac.vint)"], wave["v(xdac.i)"]
+    wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "ledger.txt", ["v(xdac.vint)", "v(xdac.ir)"])
+    time, vint, unity = wave["time"], wave["v(xdac.vint)"], wave["v(xdac.ir)"]
+    # the integrator is at unity through both Z phases and in each C, and only there: its complement is
+    # low where frame_starts looks for the frame's Z and its circulations
+    control = max(unity) - unity
     starts = measure.frame_starts(time, control, 0.5 * max(control), PERIOD, FIRST_EDGE)
     expected = dac.frame_starts("ledger")
     if [kind for _, kind in expected] != ["null", "word"]:

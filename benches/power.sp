@@ -7,7 +7,7 @@ astim [load_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] stimulus
 
 .control
 save v(vout) i(vidd) i(viddl)
-tran 2n 9.85u 0 5n
+tran 2n 9.85u
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(vout) i(vidd) i(viddl)

@@ -34,7 +34,7 @@ module seq_cases;
     wire [30:0] closed = ctl ^ dut.SAFE;
     wire [1:0]  word_fb = {closed[FW1], closed[FW0]};
     wire [1:0]  null_fb = {closed[FN1], closed[FN0]};
-    wire        z_phase = closed[D] && closed[IR];
+    wire        z_phase = closed[IR] && (closed[D] || closed[I]);
     wire        rest_phase = closed[T] && closed[I] && !closed[IR] && !closed[D];
 
     // switch rules that hold at every instant
@@ -195,11 +195,14 @@ module seq_cases;
         // step and Cy's feedback are closed; the step and any idle capacitor follow at its middle
         // (code 890: digits 1 2 0 -1 -2, so unit and idle sides on both amplifiers)
         pulse_load(10'd890);
+        wait (dut.state == 3 && dut.phase == 1);   // the controls show the first Z
+        #2 check(closed[I] && closed[IR] && !closed[D], "cy not emptied through its own switches in the first Z");
+        check(closed[T] && closed[N1] && closed[N2] && closed[F3] && closed[F4], "c1..c4 not on s in the first Z");
         wait (dut.state == 3 && dut.phase == 2);   // the controls show the second Z
-        #2 check(closed[T] && closed[N1] && closed[F4] && closed[D] && closed[IR],
+        #2 check(closed[T] && closed[N1] && closed[F4] && closed[D] && closed[IR] && !closed[I],
                  "c1..c4 not on s in the first half of the second Z");
         @(negedge clk);
-        #2 check(!closed[T] && !closed[N1] && !closed[F4] && closed[D] && closed[IR],
+        #2 check(!closed[T] && !closed[N1] && !closed[F4] && closed[D] && closed[IR] && !closed[I],
                  "c1..c4 still on s in the second half of the second Z");
         for (int k = 0; k < 5; k++) begin
             wait (dut.state == 3 && dut.phase == 3 + 5 * k);   // the controls lag the state by a clock

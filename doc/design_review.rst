@@ -49,8 +49,10 @@ First round (R1-R10)
        halves, so that every digit leaves T4 alike and the idle capacitors join at its middle
        (notes/dac-receiver-island.md).
      - ledger (ledger_digit), convert, zero; seq_cases (first half of every U1)
-     - Open: ledger_digit 19.6 % at tt (91 % before the split U1); a first digit of -1 still lands 6 % large,
-       from OTA2's output dragging a B-side plate through a switching gap (notes/dac-gap-drag.md).
+     - Open: ledger_digit 19.8 % at tt (91 % before the split U1): a unit on the A side and one on the B
+       side differ by a constant; the first digit of -1 that landed 6 % large came from the frame before
+       (notes/dac-cy-dump.md); a B-side plate still follows OTA2's output through a switching gap
+       (notes/dac-gap-drag.md, two switch orders tried).
    * - R5
      - The integrator was sized only at beta = 1/9 and is unstable at beta = 1.
      - high
@@ -265,10 +267,12 @@ Null conversion (R11-R16)
    * - R12
      - The first frame after the safe state starts with C1..C4 shorted.
      - high
-     - Four rest clocks with C1..C4 on S before the first Z, and C1..C4 on S in the first half of every
-       frame's second Z, which takes what the last frame left (notes/dac-frame-memory.md).
-     - seq_cases, zero, convert
-     - Built; the code-512 word lands within 1.7 LSB of the null at tt (convert).
+     - Four rest clocks with C1..C4 on S before the first Z; in every frame C1..C4 on S through the first
+       Z and the first half of the second, which takes what the last frame left, and Cy emptied round its
+       own loop in Z rather than through OTA1 and OTA2 (notes/dac-frame-memory.md, notes/dac-cy-dump.md).
+     - seq_cases (both Z phases), zero, convert
+     - Built; C1 and C3 at the end of their rest agree to 0.003 mV in every frame of convert at tt, and
+       convert_typical is met (figures in the README).
    * - R13
      - No valid null is guaranteed after reset or a vddl dip.
      - high

@@ -208,6 +208,9 @@ module maecid_seq #(
     assign up     = (d >= 0);
     assign second = digit_index[0];   // odd digits use C2 and C4
 
+    // C1..C4 on s: near plates of C1 and C2 on a, far plates of C3 and C4 on OTA2's output
+    localparam logic [BITS-1:0] ON_S = (31'(1) << N1) | (31'(1) << N2) | (31'(1) << F3) | (31'(1) << F4)
+                                     | (31'(1) << T);
     logic [BITS-1:0] pattern;
     always_comb begin
         pattern = '0;
@@ -222,11 +225,15 @@ module maecid_seq #(
             pattern[T]  = 1'b1;  pattern[SR] = 1'b1;
             pattern[I]  = 1'b1;
         end else if (phase < 2) begin
-            // Z: Cy emptied between a and b; C1..C4 are put at rest in the first half of the second Z
-            // (first_half below)
+            // Z: in the first, Cy emptied through its own switches with the integrator at unity, so that a
+            // word's charge never passes through OTA1 and OTA2; in the second, Cy's plates on a and b, so
+            // that it starts the frame from the same reference as every C dumps it against. C1..C4 at
+            // rest through the first Z and the first half of the second (first_half below), 150 ns in
+            // which they settle whatever the frame before left
             pattern[HA] = 1'b1;  pattern[HB] = 1'b1;
-            pattern[D]  = 1'b1;  pattern[IR] = 1'b1;
-            pattern[SR] = 1'b1;
+            pattern[IR] = 1'b1;  pattern[SR] = 1'b1;
+            if (phase == 0) pattern = pattern | ON_S | (31'(1) << I);
+            else            pattern[D] = 1'b1;
         end else if (phase >= H1) begin
             // H: c1..c4 off s, so that a kick on vcm moves vint only with it
             pattern[HA] = 1'b1;  pattern[HB] = 1'b1;
@@ -303,8 +310,6 @@ module maecid_seq #(
     localparam logic [BITS-1:0] LOOP_HOLD = (31'(1) << HA) | (31'(1) << HB) | (31'(1) << SR) | (31'(1) << I);
     localparam logic [BITS-1:0] HOLD_BITS = (31'(1) << FW0) | (31'(1) << FW1) | (31'(1) << FN0)
                                           | (31'(1) << FN1) | (31'(1) << PR);
-    localparam logic [BITS-1:0] ON_S = (31'(1) << N1) | (31'(1) << N2) | (31'(1) << F3) | (31'(1) << F4)
-                                     | (31'(1) << T);
     logic u1, z2;
     logic [BITS-1:0] first_half;
     assign u1 = state == FRAME && phase >= 2 && phase < H1 && step == 3'd2;

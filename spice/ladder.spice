@@ -6,8 +6,8 @@
 xrg1 vref g1 vss rppd w=2u l=25.31u          ; 0.25 vref - vs/2
 xrg2 g1 g2 vss rppd w=2u l=25.31u
 xrg3 g2 vs_hi vss rppd w=2u l=25.31u
-xrs1 vs_hi vcm_g vss rppd w=6u l=1.417u       ; vs/2 = 3.65 mV: the unit bench measured 16.77 fC at 7.82 mV, against lsb x cy = 15.64 fC
-xrs2 vcm_g vs_lo vss rppd w=6u l=1.417u
+xrs1 vs_hi vcm_g vss rppd w=6u l=1.465u       ; vs/2 = 3.75 mV: with 7.30 mV the whole conversion's unit came out 2.7 % below lsb x cy at tt (notes/dac-cy-dump.md)
+xrs2 vcm_g vs_lo vss rppd w=6u l=1.465u
 xrg4 vs_lo g4 vss rppd w=2u l=25.41u          ; 0.75 vref - vs/2 to ground
 xrg5 g4 g5 vss rppd w=2u l=25.41u
 xrg6 g5 g6 vss rppd w=2u l=25.41u

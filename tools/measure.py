@@ -345,9 +345,10 @@ def digit_residuals(word_steps, null_steps, digits):
 
 
 def frame_starts(time, control, threshold, period, first_edge, circulations=4):
-    """Clock edges that start each conversion frame, found from the integrator's feedback control.
+    """Clock edges that start each conversion frame, found from a control of the integrator.
 
-    The control is low through the two Z phases and high from the first digit's U1; it then drops for
+    The control (the complement of the integrator's unity switch) is low through the two Z phases and
+    high from the first digit's U1; it then drops for
     one phase (C) before each circulation's T4, every five phases. A rise after more than 1.75 low phases
     (or after a low start) that stays high through U1, U2 and Td (2 to 3.5 periods, since the rise lags its
     edge by the switch delay) starts a frame two clock periods

@@ -84,10 +84,12 @@ middle); the chain's middle node made every T4 take 4.05 times the sum (`dac-cha
 capacitor switched across the chain's o-side capacitor in C); the hold buffer's reference dragged the
 integrator's for a microsecond after each H (`dac-hold-reference-drag.md`: its own divider); and each frame
 kept on C1..C4 what the last one left (`dac-frame-memory.md`: C1..C4 on S in the first half of the second
-Z). What is left at tt: a first digit of -1 lands about 6 % large (code 256), because a B-side capacitor
-follows OTA2's output through the break-before-make gap before its near plate joins the summing node
-(`dac-gap-drag.md`, open, with a proposed switch order), and code 1023, whose VINT reaches 2.56 V, lands
-10.4 LSB low (CI run).
+Z); and Cy, emptied through OTA1 and OTA2 in Z, left them slewing into the next frame's reset, so that
+a word's first digit depended on the word before (`dac-cy-dump.md`: Cy now empties round its own loop in
+Z, C1..C4 rest for 150 ns, and the ladder's vs was raised 2.8 % for the unit's gain). What is left at
+tt: a unit on the A side and one on the B side differ by a constant (ledger_digit 19.8 %), and each
+circulation adds 3.6 mV that only the null cancels; the corners miss by far, since the switch charges,
+the compensation and the gain were set at tt.
 
 The CI run took 94 minutes on 8 cores (79 for the previous landing): the split U1 and Z add switch events,
 hence time points; the longest runs are the whole-DAC benches (dnl_worst: nine frames, four corners).

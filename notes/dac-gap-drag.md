@@ -19,3 +19,6 @@
     (from -183, -282, -28, +48, -397), and the null's Td step grew from 0.75-0.89 to 1.06-1.34 mV, which
     the circulations carried to a null vint 237 mV above vcm (from 80 mV).
   A different cure is needed: the far plates must stay on o2 for the whole transfer.
+- Later finding: the code-256 error itself came from the frame before, through Cy's dump in Z
+  (notes/dac-cy-dump.md); with that fixed, convert_typical is 3.5 LSB at tt. The drag through the gap
+  is still there; its share of the A-B difference that ledger_digit shows has not been separated.

@@ -27,7 +27,10 @@
   | step limit 5 ns | 497.86 mV | 279 s |
   | step limit 10 ns | 495.88 mV | 266 s |
 
-- Fix: the whole-DAC benches limit the step to 5 ns (`tran 2n STOP 0 5n`): 12 % less CPU, and the
-  output lands 0.44 mV from the trtol 3.5 run, against 1.08 mV with the 2 ns limit. trtol stays at 7:
-  doubling it moves the output by 3.9 mV (2 LSB), and trap rings. The spread of these runs, about
-  1 mV, is what the time discretisation leaves on a held level (signoff/pending, spice-accuracy).
+- Fix: none kept. A 5 ns step limit (`tran 2n STOP 0 5n`) cut 12 % of the CPU and landed 0.44 mV from
+  the trtol 3.5 run, against 1.08 mV with the 2 ns limit, but a convert run with it stopped at 15.70 us
+  (timestep too small, at the sequencer's reset input, just before a clock edge), where the same deck
+  with a 3 ns or a 2 ns limit ran through; the benches keep the 2 ns limit that every sign-off run so far
+  has run with. trtol stays at 7: doubling it moves the output by 3.9 mV (2 LSB), and trap rings. The
+  spread of these runs, about 1 mV, is what the time discretisation leaves on a held level
+  (signoff/pending, spice-accuracy).
