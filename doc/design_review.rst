@@ -28,14 +28,16 @@ First round (R1-R10)
      - high
      - Flip-around hold; the buffer's inputs stay at VCM.
      - convert, settle; stability (hold buffer)
-     - Built. Convert and settle still miss on the conversion itself.
+     - Built. Convert met at tt (3.8 LSB, CI run fe08cd9), missed at the other corners; settle missed
+       (4.7 LSB at tt).
    * - R2
      - vs_hi above VREF cannot come from a ladder; nothing drives the transfer's far plates.
      - high
      - VREF = 2.0 V from the bench, one ladder for VCM and VCM +- Vs/2; the transfer's far plates are held
        by the OTAs on loop-hold.
      - convert at every corner; unit (prints vs_mv)
-     - Built; unit prints the taps. Convert misses.
+     - Built; unit prints the taps; vs raised 2.8 % for the whole conversion's gain at tt
+       (notes/dac-cy-dump.md). Convert met at tt, missed at the other corners.
    * - R3
      - Units carry the parasitic of A or B, and of a receiver opened while A is displaced.
      - high
@@ -79,8 +81,8 @@ First round (R1-R10)
      - medium
      - Itemised budget: radix, constant charge a digit, gain, offsets, ladder; the null conversion (R11).
      - zero, zero_mismatch
-     - Met at tt: zero -1.5 mV and its 16 mismatch samples -10.6 to +0.5 mV (CI run, 372d894); open at
-       the other corners (0.43-0.72 V).
+     - Met at tt: zero -5.0 mV (CI run, fe08cd9); open: one of the 16 mismatch samples at -16.2 mV (-10.6
+       to +0.5 mV before the gain was set by vs), and the other corners (0.28-0.67 V).
    * - R9
      - With vddl low any switch set can close; nothing converts after reset; a load before the bias or
        during a frame holds a wrong word.

@@ -10,7 +10,8 @@ Whatever a frame adds independently of the code is cancelled by a null conversio
 converts a word of all-zero digits, and the flip-around hold holds VCM + VINT(word) - VINT(null).
 
 This is a first cut at the typical corner: every block is transistors, nothing is drawn yet, and the
-conversion does not yet meet its accuracy rows. The results table says which rows are met.
+conversion meets its accuracy row at tt (3.8 LSB) but not yet at the other corners, with mismatch, or in
+dnl and settling. The results table says which rows are met.
 
 ## Block diagram
 
@@ -45,37 +46,34 @@ conversion does not yet meet its accuracy rows. The results table says which row
 
 Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
 `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
-`notes/dac-reltol.md`) at commit 372d894, verdict SIGNOFF FAIL: three runs gave no value (droop at ff_cold
-110 C, unit and unit_skew at tt, simulator convergence, not yet looked into) and zero_mismatch, then still
-on the pending list, passed; the list now carries both. Rows whose figures the report does not print
-in full are kept from the run at 8cf94a8 where their blocks did not change.
+`notes/dac-reltol.md`) at commit fe08cd9, verdict SIGNOFF OPEN (every row that misses is on `signoff/pending`), 89 minutes on 8 cores.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| convert_typical | <= 8 LSB | missed: 19.5 LSB (code 256; 110 LSB at ed4edba) | tt | CI run |
-| convert | <= 8 LSB | missed: 369 (ss_hot), 218 (ss_cold), 1331 LSB (ff_cold) | corners | CI run |
-| zero | +-15 mV | met at tt: -1.5 mV; missed: +721 (ss_hot), +425 (ss_cold), +517 mV (ff_cold) | every corner | CI run |
-| zero_mismatch | +-15 mV | met: -10.6 to +0.5 mV over the 16 samples | tt | CI run |
-| dnl | <= 0.5 LSB | missed: 13.0 (tt), 190 (ss_hot), 89 (ss_cold), 152 LSB (ff_cold) | every corner | CI run |
-| dnl_mismatch | <= 0.5 LSB | missed: 10.6 to 15.4 LSB over 8 samples | tt | CI run |
-| dnl_worst (project) | <= 0.5 LSB | missed: 17.1 (tt), 314 (ss_hot), 176 (ss_cold), 715 LSB (ff_cold) | every corner | CI run |
-| settle | <= 0.5 LSB | missed: 48.8 (tt), 711 (ss_hot), 834 (ss_cold), 1322 LSB (ff_cold) | every corner | CI run |
+| convert_typical | <= 8 LSB | met: 3.79 LSB (codes 0 -2.5, 256 +3.7, 512 -1.5, 768 +3.3, 1023 -3.8) | tt | CI run |
+| convert | <= 8 LSB | met at tt; missed: 341 (ss_hot), 142 (ss_cold), 237 LSB (ff_cold) | every corner | CI run |
+| zero | +-15 mV | met at tt: -5.0 mV; missed: +667 (ss_hot), +278 (ss_cold), +464 mV (ff_cold) | every corner | CI run |
+| zero_mismatch | +-15 mV | missed: -16.2 mV (sample 3); -16.2 to +3.1 mV over the 16 samples | tt | CI run |
+| dnl | <= 0.5 LSB | missed: 1.54 (tt), 229 (ss_hot), 62.8 (ss_cold), 8.8 LSB (ff_cold) | every corner | CI run |
+| dnl_mismatch | <= 0.5 LSB | missed: 0.78 to 3.84 LSB over the 8 samples | tt | CI run |
+| dnl_worst (project) | <= 0.5 LSB | missed: 6.42 (tt), 181 (ss_hot), 99.7 (ss_cold), 13.0 LSB (ff_cold) | every corner | CI run |
+| settle | <= 0.5 LSB | missed: 4.73 (tt), 729 (ss_hot), 60.4 (ss_cold), 10.1 LSB (ff_cold) | every corner | CI run |
 | ledger_circulation (project) | <= 0.3 mV | missed: 3.54 mV | tt | CI run |
-| ledger_digit (project) | <= 0.1 % | missed: 19.6 % (91 % at 8cf94a8); radix error -0.13 % (-1.3 %) | tt | CI run |
-| droop | <= 0.5 LSB | met: 0.109 (tt), 0.121 LSB (ss_hot, ss_cold), at 110 C; no value at ff_cold (the run stopped, timestep too small) | every corner | CI run |
-| power | <= 10 mW | met: 7.35 mW | tt | CI run |
-| unit_skew | <= 0.1 % | missed: 6.9 (ss_hot), 3.2 (ss_cold), 0.83 % (ff_cold); no value at tt (operating point failed) | every corner | CI run |
-| unit_drawn | <= 0.1 % | no layout; schematic 1.8 (ss_hot), 1.0 (ss_cold), 0.74 % (ff_cold); no value at tt | every corner | CI run |
-| pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run at 8cf94a8 (copies of the switch networks, `notes/stability-real-blocks.md`) |
+| ledger_digit (project) | <= 0.1 % | missed: 19.0 %; radix error -0.13 % | tt | CI run |
+| droop | <= 0.5 LSB | met: 0.125 (tt), 0.135 (ss_hot, ss_cold), 0.162 LSB (ff_cold) | every corner, 110 C | CI run |
+| power | <= 10 mW | met: 7.34 mW | tt | CI run |
+| unit_skew | <= 0.1 % | missed: 2.59 (tt), 13.8 (ss_hot), 8.25 (ss_cold), 0.94 % (ff_cold) | every corner | CI run |
+| unit_drawn | <= 0.1 % | no layout; schematic 1.77 (tt), 7.86 (ss_hot), 5.30 (ss_cold), 0.88 % (ff_cold) | every corner | CI run |
+| pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run (copies of the switch networks, `notes/stability-real-blocks.md`) |
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg | every corner | as above |
-| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run at 8cf94a8 |
+| startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
 | powerup (project) | <= 50 mV | met: 8.5 (tt), 12.0 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
-| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns | every corner | CI run at 8cf94a8 |
+| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns | every corner | CI run |
 | sequencer_cases (project) | 0 | met: 0 failures | | CI run |
 | inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
 
-One conversion of code 300 at tt (`make code CODE=300`, ad7f734, before the repairs above) held 0.9525 V against 1.0859 V; not run again.
+One conversion of code 300 at tt (`make code CODE=300`, ad7f734, before the repairs above) held 0.9525 V against 1.0859 V; not run again since.
 
 What the conversion at tt was missing, and what was done (each in `notes/`): a unit digit's receiver
 floated as an island that kept its switches' opening charge, which an idle capacitor did not
@@ -91,8 +89,21 @@ tt: a unit on the A side and one on the B side differ by a constant (ledger_digi
 circulation adds 3.6 mV that only the null cancels; the corners miss by far, since the switch charges,
 the compensation and the gain were set at tt.
 
-The CI run took 94 minutes on 8 cores (79 for the previous landing): the split U1 and Z add switch events,
-hence time points; the longest runs are the whole-DAC benches (dnl_worst: nine frames, four corners).
+The CI run took 89 minutes on 8 cores (`time bash .ci/run`: 586 CPU-minutes; the spec check 5334 s),
+against 94 for the last landing. Each bench's runs and CPU minutes, from the run folders' ngspice times
+(frames: a null and the words listed in `benches/dac.py`; dnl_worst starts about an hour in and sets the
+end):
+
+| bench | frames a run | runs | CPU-minutes | longest run, minutes |
+|---|---|---|---|---|
+| dnl | 7 | 12 | 225 | 27.4 |
+| zero | 2 | 20 | 114 | 8.9 |
+| dnl_worst | 9 | 4 | 90 | 31.5 |
+| convert | 6 | 4 | 71 | 24.7 |
+| settle | 5 | 4 | 51 | 17.3 |
+| powerup | 2 | 4 | 24 | 8.0 |
+| ledger, power | 2 | 1 each | 4.7 each | 4.7 |
+| unit, unit_skew, droop, startup, stability, drivers | | 4 each | under 1.2 each | 0.3 |
 
 ## Running it
 

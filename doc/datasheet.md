@@ -11,8 +11,10 @@ analysis of the capacitor sizes. It is an estimate: ngspice transients are noise
 estimate of the real-number model is not built yet. The held value is converted again every 512 clocks,
 so the error is redrawn at each refresh.
 
-**Status.** The conversion does not yet meet its accuracy rows (convert, zero, dnl, settle); the
-characteristics below say which rows are met and the README's results table names the run of each.
+**Status.** At the typical corner the conversion meets its accuracy row (3.8 LSB at codes 0, 256, 512,
+768 and 1023) and the code-0 output is within its limit; at the other corners, with mismatch, and for
+dnl and settling it does not yet. The characteristics below say which rows are met and the README's
+results table names the run of each.
 
 ## Pins
 
@@ -46,16 +48,17 @@ its command and commit.
 
 | parameter | condition | value |
 |---|---|---|
-| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.35 mW |
-| held-output drift | 100 us, 110 C, refresh held off | 0.109-0.121 LSB |
+| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.34 mW |
+| held-output drift | 100 us, 110 C, refresh held off | 0.125-0.162 LSB |
 | bias start-up | after a 100 ns supply ramp reaches 90 % | 0.17-0.40 us |
 | vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.0 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
 | load to held output | idle | 2.8 us (28 clocks) |
-| code-0 output | tt, 27 C | 0.4985 V (target 0.5 V +- 15 mV); 16 mismatch samples -10.6 to +0.5 mV off; the other corners 0.43-0.72 V off: not met |
-| largest error at codes 0, 256, 512, 768, 1023 | tt | 19.5 LSB (code 256): not met |
-| unit charge | tt, unit bench | 15.63 fC (LSB x Cy = 15.64 fC) |
+| code-0 output | tt, 27 C | 0.4950 V (target 0.5 V +- 15 mV); 16 mismatch samples -16.2 to +3.1 mV off, one outside; the other corners 0.28-0.67 V off: not met |
+| largest error at codes 0, 256, 512, 768, 1023 | tt | 3.8 LSB (code 1023; limit 8); 142-341 LSB at the other corners: not met |
+| dnl at 255/256, 511/512, 767/768 | tt | 1.54 LSB (limit 0.5): not met |
+| unit charge | tt, unit bench | 16.02-16.30 fC at vs = 7.50 mV (LSB x Cy = 15.64 fC; vs sets the whole conversion's gain) |
 
-What is not met: convert, zero at the corners other than tt, dnl and its samples, dnl_worst, settle, the
-ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
+What is not met: convert and zero at the corners other than tt, zero's mismatch samples, dnl and its
+samples, dnl_worst, settle, the ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
 model, the sequencer's bench, reset test and flow, and the drawn core are not built.
