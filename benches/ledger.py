@@ -45,8 +45,8 @@ def circulations(ends):
 def main():
     wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "ledger.txt", ["v(xdac.vint)", "v(xdac.ir)"])
     time, vint, unity = wave["time"], wave["v(xdac.vint)"], wave["v(xdac.ir)"]
-    # the integrator is at unity through both Z phases and in each C, and only there: its complement is
-    # low where frame_starts looks for the frame's Z and its circulations
+    # within a frame the integrator is at unity through both Z phases and in each C, and only there (and
+    # outside frames only in the safe state): its complement is low where frame_starts looks for them
     control = max(unity) - unity
     starts = measure.frame_starts(time, control, 0.5 * max(control), PERIOD, FIRST_EDGE)
     expected = dac.frame_starts("ledger")

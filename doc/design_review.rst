@@ -51,7 +51,7 @@ First round (R1-R10)
        halves, so that every digit leaves T4 alike and the idle capacitors join at its middle
        (notes/dac-receiver-island.md).
      - ledger (ledger_digit), convert, zero; seq_cases (first half of every U1)
-     - Open: ledger_digit 19.8 % at tt (91 % before the split U1): a unit on the A side and one on the B
+     - Open: ledger_digit 19.0 % at tt (CI run, fe08cd9; 91 % before the split U1): a unit on the A side and one on the B
        side differ by a constant; the first digit of -1 that landed 6 % large came from the frame before
        (notes/dac-cy-dump.md); a B-side plate still follows OTA2's output through a switching gap
        (notes/dac-gap-drag.md, two switch orders tried).

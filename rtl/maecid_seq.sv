@@ -303,10 +303,10 @@ module maecid_seq #(
     // first half of U1: every digit leaves T4 the same way, both amplifiers on loop-hold, no step
     // and C1..C4 off, so that the charge of the opening transfer switches splits alike whatever the
     // digit; the idle capacitors join their loops and the inputs step at the middle of U1.
-    // First half of the second Z: C1..C4 on s with the integrator still at unity, which takes whatever
-    // the last frame's transfers left on them, so that every frame starts from rest; not in the first
-    // Z, where Cy's dump shakes a and b; they leave s at the middle of the phase, with s still driven,
-    // and then float into U1 as after every T4
+    // First half of the second Z: C1..C4 still on s (as through the first Z) with the integrator at
+    // unity, which takes whatever the last frame's transfers left on them, so that every frame starts
+    // from rest; they leave s at the middle of the phase, with s still driven, and then float into U1
+    // as after every T4
     localparam logic [BITS-1:0] LOOP_HOLD = (31'(1) << HA) | (31'(1) << HB) | (31'(1) << SR) | (31'(1) << I);
     localparam logic [BITS-1:0] HOLD_BITS = (31'(1) << FW0) | (31'(1) << FW1) | (31'(1) << FN0)
                                           | (31'(1) << FN1) | (31'(1) << PR);

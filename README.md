@@ -85,8 +85,8 @@ kept on C1..C4 what the last one left (`dac-frame-memory.md`: C1..C4 on S in the
 Z); and Cy, emptied through OTA1 and OTA2 in Z, left them slewing into the next frame's reset, so that
 a word's first digit depended on the word before (`dac-cy-dump.md`: Cy now empties round its own loop in
 Z, C1..C4 rest for 150 ns, and the ladder's vs was raised 2.8 % for the unit's gain). What is left at
-tt: a unit on the A side and one on the B side differ by a constant (ledger_digit 19.8 %), and each
-circulation adds 3.6 mV that only the null cancels; the corners miss by far, since the switch charges,
+tt: a unit on the A side and one on the B side differ by a constant (ledger_digit 19.0 %, CI run), and
+each circulation adds 3.54 mV that only the null cancels; the corners miss by far, since the switch charges,
 the compensation and the gain were set at tt.
 
 The CI run took 89 minutes on 8 cores (`time bash .ci/run`: 586 CPU-minutes; the spec check 5334 s),
