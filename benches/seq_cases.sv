@@ -35,6 +35,8 @@ module seq_cases;
     wire [1:0]  word_fb = {closed[FW1], closed[FW0]};
     wire [1:0]  null_fb = {closed[FN1], closed[FN0]};
     wire        z_phase = closed[IR] && (closed[D] || closed[I]);
+    localparam logic [17:0] T4_PATTERN = 18'((1 << HA) | (1 << HB) | (1 << N1) | (1 << N2) | (1 << F3) | (1 << F4)
+                                           | (1 << T) | (1 << SR) | (1 << I));
     wire        rest_phase = closed[T] && closed[I] && !closed[IR] && !closed[D];
 
     // switch rules that hold at every instant
@@ -202,9 +204,15 @@ module seq_cases;
         #2 check(closed[T] && closed[N1] && closed[F4] && closed[D] && closed[IR] && !closed[I],
                  "c1..c4 not on s in the first half of the second Z");
         @(negedge clk);
-        #2 check(!closed[T] && !closed[N1] && !closed[F4] && closed[D] && closed[IR] && !closed[I],
-                 "c1..c4 still on s in the second half of the second Z");
+        #2 check(closed[17:0] == T4_PATTERN,
+                 $sformatf("second half of the second Z is %b, not the pattern of T4", closed[17:0]));
         for (int k = 0; k < 5; k++) begin
+            if (k > 0) begin
+                wait (dut.state == 3 && dut.phase == 2 + 5 * k);   // the controls show T4
+                @(negedge clk);
+                #2 check(closed[17:0] == T4_PATTERN,
+                         $sformatf("digit %0d: second half of T4 is %b", 4 - k, closed[17:0]));
+            end
             wait (dut.state == 3 && dut.phase == 3 + 5 * k);   // the controls lag the state by a clock
             #2 check(closed[17:0] == 18'((1 << HA) | (1 << HB) | (1 << SR) | (1 << I)),
                      $sformatf("digit %0d: first half of U1 is %b", 4 - k, closed[17:0]));

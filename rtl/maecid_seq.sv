@@ -226,14 +226,14 @@ module maecid_seq #(
             pattern[I]  = 1'b1;
         end else if (phase < 2) begin
             // Z: in the first, Cy emptied through its own switches with the integrator at unity, so that a
-            // word's charge never passes through OTA1 and OTA2; in the second, Cy's plates on a and b, so
-            // that it starts the frame from the same reference as every C dumps it against. C1..C4 at
-            // rest through the first Z and the first half of the second (first_half below), 150 ns in
-            // which they settle whatever the frame before left
+            // word's charge never passes through OTA1 and OTA2, and C1..C4 at rest on s. The second
+            // repeats a circulation's C and T4 (first_half below has the C part): Cy on a and b with the
+            // integrator at unity, then back in the feedback with C1..C4 on s, so that the first digit's
+            // U1 follows the same edges as every other digit's
             pattern[HA] = 1'b1;  pattern[HB] = 1'b1;
-            pattern[IR] = 1'b1;  pattern[SR] = 1'b1;
-            if (phase == 0) pattern = pattern | ON_S | (31'(1) << I);
-            else            pattern[D] = 1'b1;
+            pattern[SR] = 1'b1;  pattern[I]  = 1'b1;
+            pattern = pattern | ON_S;
+            if (phase == 0) pattern[IR] = 1'b1;
         end else if (phase >= H1) begin
             // H: c1..c4 off s, so that a kick on vcm moves vint only with it
             pattern[HA] = 1'b1;  pattern[HB] = 1'b1;
@@ -303,18 +303,19 @@ module maecid_seq #(
     // first half of U1: every digit leaves T4 the same way, both amplifiers on loop-hold, no step
     // and C1..C4 off, so that the charge of the opening transfer switches splits alike whatever the
     // digit; the idle capacitors join their loops and the inputs step at the middle of U1.
-    // First half of the second Z: C1..C4 still on s (as through the first Z) with the integrator at
-    // unity, which takes whatever the last frame's transfers left on them, so that every frame starts
-    // from rest; they leave s at the middle of the phase, with s still driven, and then float into U1
-    // as after every T4
+    // First half of the second Z: Cy on a and b with the integrator at unity, as in C, while C1..C4
+    // stay on s, which takes whatever the last frame's transfers left on them, so that every frame
+    // starts from rest
     localparam logic [BITS-1:0] LOOP_HOLD = (31'(1) << HA) | (31'(1) << HB) | (31'(1) << SR) | (31'(1) << I);
+    localparam logic [BITS-1:0] Z_DUMP = (31'(1) << HA) | (31'(1) << HB) | (31'(1) << SR) | (31'(1) << D)
+                                       | (31'(1) << IR) | ON_S;
     localparam logic [BITS-1:0] HOLD_BITS = (31'(1) << FW0) | (31'(1) << FW1) | (31'(1) << FN0)
                                           | (31'(1) << FN1) | (31'(1) << PR);
     logic u1, z2;
     logic [BITS-1:0] first_half;
     assign u1 = state == FRAME && phase >= 2 && phase < H1 && step == 3'd2;
     assign z2 = state == FRAME && phase == 1;
-    assign first_half = u1 ? LOOP_HOLD | (pattern & HOLD_BITS) : z2 ? pattern | ON_S : pattern;
+    assign first_half = u1 ? LOOP_HOLD | (pattern & HOLD_BITS) : z2 ? Z_DUMP | (pattern & HOLD_BITS) : pattern;
 
     // second half: as the phase's pattern, except at the end of H2, where the vcm-side sampling
     // switch opens half a clock before the vint side, so that the charge of the vint-side switch,

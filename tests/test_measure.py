@@ -663,14 +663,15 @@ def test_staircase_window_on_the_wrong_edge_is_seen():
 PERIOD = 100e-9
 
 
-def feedback_control(frames, stop, delay=8e-9, high=3.3):
+def feedback_control(frames, stop, delay=8e-9, high=3.3, lead=1.5):
     """The integrator's feedback control for frames starting at the given clock edges.
 
-    Low before the first frame and in Z1, Z2 and each C; high elsewhere, rising delay after its edge.
+    Low before the first frame, in Z1 and the first half of Z2 (lead periods) and in each C; high
+    elsewhere, rising delay after its edge.
     """
     low = []
     for start in frames:
-        low.append((start, start + 2 * PERIOD))
+        low.append((start, start + lead * PERIOD))
         low += [(start + (5 + 5 * k) * PERIOD, start + (6 + 5 * k) * PERIOD) for k in range(4)]
     time = np.arange(0.0, stop, 1e-9)
     values = np.full_like(time, high)
@@ -698,6 +699,14 @@ def test_frame_starts_reads_the_clock_edge_before_a_late_rise():
     frames = [1.25e-6]
     time, control = feedback_control(frames, 4e-6, delay=60e-9)
     assert frame_starts(time, control, 1.65, PERIOD, 50e-9) == pytest.approx(frames, abs=1e-12)
+
+
+def test_frame_starts_whole_low_z():
+    # the same frames with the integrator at unity through both Z phases
+    frames = [1.25e-6, 4.55e-6]
+    time, control = feedback_control(frames, 8e-6, lead=2.0)
+    assert frame_starts(time, control, 1.65, PERIOD, 50e-9, lead=2.0) == pytest.approx(frames, abs=1e-12)
+    assert frame_starts(time, control, 1.65, PERIOD, 50e-9) == []
 
 
 def test_frame_starts_rejects_a_missing_circulation():

@@ -344,35 +344,30 @@ def digit_residuals(word_steps, null_steps, digits):
     return unit, difference - digits * unit
 
 
-def frame_starts(time, control, threshold, period, first_edge, circulations=4):
+def frame_starts(time, control, threshold, period, first_edge, circulations=4, lead=1.5):
     """Clock edges that start each conversion frame, found from a control of the integrator.
 
-    The control (the complement of the integrator's unity switch) is low through the two Z phases and
-    high from the first digit's U1; it then drops for
-    one phase (C) before each circulation's T4, every five phases. A rise after more than 1.75 low phases
-    (or after a low start) that stays high through U1, U2 and Td (2 to 3.5 periods, since the rise lags its
-    edge by the switch delay) starts a frame two clock periods
-    earlier; a high stretch of another length (a rest state before the first frame) starts none. The T4
-    rises that follow a frame's start are checked.
+    The control (the complement of the integrator's unity switch) is low from the frame's first edge
+    for lead periods (Z1 and the first half of Z2) and high through the rest of Z2 and the first
+    digit's U1, U2 and Td; it then drops for one phase (C) before each circulation's T4, every five
+    phases. Every rise lags its edge by the same switch delay, so the spacing of two rises is exact: a
+    rise followed by the next one 6 - lead periods later starts a frame (T4 follows T4 after five, and a
+    rest state or the last T4 of a frame is followed by no rise that soon). The frame starts at the
+    whole clock period lead periods before the rise, and its T4 rises are checked.
     """
     time, control = _waveform(time, control)
     period = _positive(period, "period")
     first_edge = _scalar(first_edge, "first edge")
+    lead = _positive(lead, "lead")
     rises = rising_edges(time, control, threshold)
-    falls = rising_edges(time, -control, -_scalar(threshold, "threshold"))
     starts = []
-    for rise in rises:
-        earlier = falls[falls < rise]
-        low_since = earlier[-1] if earlier.size else time[0]
-        if rise - low_since < 1.75 * period:
+    for rise, following in zip(rises[:-1], rises[1:]):
+        if abs(following - rise - (6.0 - lead) * period) > 0.25 * period:
             continue
-        later = falls[falls > rise]
-        if later.size and not 2.0 * period < later[0] - rise < 3.5 * period:
-            continue
-        edge = first_edge + math.floor((rise - first_edge) / period) * period
+        start = first_edge + math.floor((rise - first_edge - lead * period) / period) * period
         for k in range(circulations):
-            expected = edge + (4 + 5 * k) * period
+            expected = start + (6 + 5 * k) * period
             if not np.any((rises >= expected) & (rises < expected + period)):
-                raise MeasureError(f"frame from {edge - 2 * period!r}: no T4 in the clock period from {expected!r}")
-        starts.append(edge - 2 * period)
+                raise MeasureError(f"frame from {start!r}: no T4 in the clock period from {expected!r}")
+        starts.append(start)
     return starts
