@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases tests signoff test sim code lock clean
+.PHONY: all rtl seq-cases tests signoff test sim code accuracy crossings lock clean
 
 all: rtl
 
@@ -45,6 +45,16 @@ CODE ?= 300
 code: rtl
 	python3 benches/code.py vector $(CODE)
 	signoff sim sweeps/code.toml code --corner tt --samples 0
+
+# outside the sign-off run: dnl in both orders, zero and the ledger at tt at three reltol values
+# (doc/accuracy.md, about 250 CPU-minutes), and each block's shortest bench at the range crossings that
+# no locked corner covers (doc/crossings.md); JOBS runs at a time
+JOBS ?= 4
+accuracy: rtl
+	python3 sweeps/accuracy.py $(JOBS)
+
+crossings: rtl
+	python3 sweeps/crossings.py $(JOBS)
 
 # refresh the committed copy of the locked limits (never run by CI)
 lock:

@@ -1,7 +1,8 @@
 """dnl and dnl_worst: DNL in ideal LSB (vref / 1024) at adjacent code pairs.
 
-dnl covers the binary carries 255/256, 511/512, 767/768 (figure dnl_max_lsb); dnl_worst the transitions
-where every signed digit changes, 127/128, 383/384, 639/640, 895/896 (figure dnl_worst_lsb).
+dnl covers the binary carries 255/256, 511/512, 767/768 (figure dnl_max_lsb), and dnl_reversed the same
+pairs with the upper code converted first; dnl_worst the transitions where every signed digit changes,
+127/128, 383/384, 639/640, 895/896 (figure dnl_worst_lsb).
 """
 
 import os
@@ -12,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac  # noqa: E402
 from tools import measure  # noqa: E402
 
-FIGURE = {"dnl": "dnl_max_lsb", "dnl_worst": "dnl_worst_lsb"}
+FIGURE = {"dnl": "dnl_max_lsb", "dnl_reversed": "dnl_max_lsb", "dnl_worst": "dnl_worst_lsb"}
 LSB = 2.0 / 1024
 
 
@@ -20,7 +21,7 @@ def main(bench):
     codes = dac.BENCHES[bench]
     wave = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{bench}.txt", ["v(vout)"])
     levels = dac.held_levels(wave, codes)
-    pairs = [(code, code + 1) for code in codes[::2]]
+    pairs = [tuple(sorted(pair)) for pair in zip(codes[::2], codes[1::2])]
     steps = measure.dnl_lsb(levels, pairs, LSB)
     for (low, high), value in steps.items():
         print(f"dnl_{low}_{high}_lsb = {value:.4f}")

@@ -1,5 +1,4 @@
 * bias: beta-multiplier current reference, ptat plus ctat halves, with start-up
-* ports: ib_ota1 ib_ota2 ib_int ib_buf vdd vss
 .subckt bias ib_ota1 ib_ota2 ib_int ib_buf vdd vss
 
 * beta multiplier, ptat

@@ -1,5 +1,4 @@
 * driver: one switch control, level-shifted and buffered for the transmission gates it closes
-* ports: ctl (vddl logic) fo fc (vdd: force open, force closed) sw swb vddl vdd vss
 * break before make: the shifter's output falls through its wide pull-down but rises only through a
 * weak load, so every switch opens within about 2 ns of its control and closes some 7 ns later
 .subckt driver ctl fo fc sw swb vddl vdd vss

@@ -1,5 +1,4 @@
 * lvlshift: 1.2 V to 3.3 V level shifter for one switch control, with forced states
-* ports: in (vddl logic) fo fc (vdd logic: force out low, force out high) out outb vddl vdd vss
 * while vddl is down the input pair is off and the latch keeps any state; fo or fc then sets it
 .subckt lvlshift in fo fc out outb vddl vdd vss
 

@@ -1,5 +1,4 @@
 * monitor: logic-supply monitor; force is high while vddl is below about 0.8 V
-* ports: vddl force vdd vss
 .subckt monitor vddl force vdd vss
 
 * vddl pulls sense low against a weak long pmos
