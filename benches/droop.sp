@@ -39,6 +39,8 @@ vfn1_b fn1_b_source 0 pwl(0 {vdd} {t_flip} {vdd} {t_flip + 1n} 0)
 rfn1_b fn1_b_source fn1_b 100
 vnt1 nt1_source 0 pwl(0 0 {t_null} 0 {t_null + 1n} {vdd} {t_null_top} {vdd} {t_null_top + 1n} 0)
 rnt1 nt1_source nt1 100
+vnt1_b nt1_b_source 0 pwl(0 {vdd} {t_null} {vdd} {t_null + 1n} 0 {t_null_top} 0 {t_null_top + 1n} {vdd})
+rnt1_b nt1_b_source nt1_b 100
 vnb1 nb1_source 0 pwl(0 0 {t_null} 0 {t_null + 1n} {vdd} {t_null_bottom} {vdd} {t_null_bottom + 1n} 0)
 rnb1 nb1_source nb1 100
 vwt1 wt1_source 0 pwl(0 0 {t_word} 0 {t_word + 1n} {vdd} {t_word_top} {vdd} {t_word_top + 1n} 0)

@@ -17,7 +17,8 @@ LSB = 2.0 / 1024
 PHASE = 100e-9
 FRAME = 5 * PHASE
 START = 1.5e-6
-# (kind, capacitor, vint - vcm): the schedule of benches/hold.sp, whose charge steps give these levels
+# (kind, capacitor, vint - vcm): the schedule of benches/hold.sp, whose charge steps give these levels;
+# the null at +0.5 V is one that a lone nmos does not pass at ss, 3.0 V
 FRAMES = [
     ("null", 1, -0.030),
     ("word", 1, -0.030 - 512 * LSB),
@@ -26,6 +27,9 @@ FRAMES = [
     ("word", 1, -0.900),
     ("null", 1, -1.100),
     ("word", 0, -0.600),
+    ("word", 1, -0.450),
+    ("null", 0, 0.500),
+    ("word", 0, 0.450),
 ]
 BITS = ["ir", "wt0", "wb0", "wt1", "wb1", "nt0", "nb0", "nt1", "nb1", "fw0", "fw1", "fn0", "fn1", "pr"]
 READ = 50e-9

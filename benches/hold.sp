@@ -35,7 +35,10 @@ vstep step_s 0 pwl(0 0 1.62u 0 1.621u 0.12 2.02u 0.12 2.021u 0
 + 3.12u 0 3.121u 0.12 3.52u 0.12 3.521u 0
 + 3.62u 0 3.621u 3.6 4.02u 3.6 4.021u 0
 + 4.12u 0 4.121u 4.4 4.52u 4.4 4.521u 0
-+ 4.62u 0 4.621u 2.4 5.02u 2.4 5.021u 0)
++ 4.62u 0 4.621u 2.4 5.02u 2.4 5.021u 0
++ 5.12u 0 5.121u 1.8 5.52u 1.8 5.521u 0
++ 5.62u 0 5.621u -2.0 6.02u -2.0 6.021u 0
++ 6.12u 0 6.121u -1.8 6.52u -1.8 6.521u 0)
 rstep step_s step 1k
 xcin step s cap_cmim w=36.5u l=36.5u
 
@@ -86,7 +89,7 @@ xdrv_pr c_pr 0 0 pr pr_b vddl vdd 0 driver
 
 .control
 save v(vout) v(vint) v(vcm) v(vcm_h) v(xhold.m)
-tran 0.5n 5.5u
+tran 0.5n 7u
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(vout) v(vint) v(vcm) v(vcm_h) v(xhold.m)
