@@ -14,7 +14,7 @@ xbias_low_diode bias_low bias_low bias_low_stack vss sg13_hv_nmos w=1.85u l=0.45
 xbias_low_triode bias_low_stack bias_low vss vss sg13_hv_nmos w=0.5u l=3.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fold nodes at 0.39-0.46 V over the corners
 xbias_high_source bias_high bias_tail vdd vdd sg13_hv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; copy of the tail diode
 xbias_high_diode bias_high bias_high bias_high_stack vss sg13_hv_nmos w=1.85u l=0.45u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u ; density of the lower cascodes
-xbias_high_triode bias_high_stack bias_high vss vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.26-0.30 V across the lower cascodes
+xbias_high_triode bias_high_stack bias_high vss vss sg13_hv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.18-0.20 V across the lower cascodes, 25-55 mV above vdsat, for out down to 0.9 V
 xbias_pcascode_sink bias_pcascode ibias vss vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; quarter of the reference
 xbias_pcascode_triode bias_pcascode_stack bias_pcascode vdd vdd sg13_hv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.36-0.42 V across the mirror
 xbias_pcascode_diode bias_pcascode bias_pcascode bias_pcascode_stack vdd sg13_hv_pmos w=1.75u l=0.7u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u ; density of the pmos cascodes
@@ -49,8 +49,8 @@ xcascode_low_out cascode_out bias_low fold_out vss sg13_hv_nmos w=45u l=0.45u ng
 xcascode_high_mirror mirror bias_high cascode_mirror vss sg13_hv_nmos w=24u l=0.45u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; small: out capacitance and the gate resistance make a pole
 xcascode_high_out out bias_high cascode_out vss sg13_hv_nmos w=24u l=0.45u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
-xcascode_p_mirror mirror bias_pcascode mirror_source vdd sg13_hv_pmos w=43u l=0.7u ng=4 as=11.395p ad=8.17p ps=66.62u pd=44.52u ; l for gain up to 2.0 V out at 3.0 V
-xcascode_p_out out bias_pcascode out_source vdd sg13_hv_pmos w=43u l=0.7u ng=4 as=11.395p ad=8.17p ps=66.62u pd=44.52u
+xcascode_p_mirror mirror bias_pcascode mirror_source vdd sg13_hv_pmos w=64.5u l=0.7u ng=6 as=15.48p ad=12.255p ps=88.88u pd=66.78u ; l for gain, w for out up to 2.1 V at 3.0 V
+xcascode_p_out out bias_pcascode out_source vdd sg13_hv_pmos w=64.5u l=0.7u ng=6 as=15.48p ad=12.255p ps=88.88u pd=66.78u
 
 
 * low-voltage cascode mirror
