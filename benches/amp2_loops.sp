@@ -2,6 +2,7 @@
 * each loop is broken at the inverting input by a series test source and a shunt test current (middlebrook),
 * because at crossover the gate is no longer a high impedance against the switches in the feedback path
 * 100 mohm across each capacitive feedback path sets its dc level, as the open switches leave none
+* every gate has the size of its counterpart in the integrator and the core
 .include spice/tg.spice
 .include spice/amp2.spice
 
@@ -14,24 +15,24 @@ voff off 0 0
 * integrator in t4 and td: cy in feedback, c1..c4 onto s from their ota-held plates
 ib_transfer 0 ib_transfer 10u
 xtransfer vcm in_transfer out_transfer ib_transfer vdd 0 amp2
-xtransfer_i1 out_transfer y1_transfer on off vdd 0 tg wn=4u wp=8u
+xtransfer_i1 out_transfer y1_transfer on off vdd 0 tg wn=4u wp=10u
 xtransfer_cy y1_transfer y2_transfer cap_cmim w=73u l=73u
-xtransfer_i2 y2_transfer net_transfer on off vdd 0 tg wn=16u wp=32u
-xtransfer_d1 y1_transfer 0 off on vdd 0 tg wn=4u wp=8u
-xtransfer_d2 y2_transfer 0 off on vdd 0 tg wn=4u wp=8u
-xtransfer_ir out_transfer net_transfer off on vdd 0 tg wn=4u wp=8u
-xtransfer_t1 net_transfer far1_transfer on off vdd 0 tg wn=4u wp=8u
+xtransfer_i2 y2_transfer net_transfer on off vdd 0 tg wn=8u wp=20u
+xtransfer_d1 y1_transfer 0 off on vdd 0 tg wn=8u wp=20u
+xtransfer_d2 y2_transfer 0 off on vdd 0 tg wn=8u wp=20u
+xtransfer_ir out_transfer net_transfer off on vdd 0 tg wn=4u wp=10u
+xtransfer_t1 net_transfer far1_transfer on off vdd 0 tg wn=8u wp=20u
 xtransfer_c1 far1_transfer near1_transfer cap_cmim w=73u l=73u
-xtransfer_n1 near1_transfer 0 on off vdd 0 tg wn=8u wp=16u
-xtransfer_t2 net_transfer far2_transfer on off vdd 0 tg wn=4u wp=8u
+xtransfer_n1 near1_transfer 0 on off vdd 0 tg wn=8u wp=20u
+xtransfer_t2 net_transfer far2_transfer on off vdd 0 tg wn=8u wp=20u
 xtransfer_c2 far2_transfer near2_transfer cap_cmim w=73u l=73u
-xtransfer_n2 near2_transfer 0 on off vdd 0 tg wn=8u wp=16u
-xtransfer_t3 net_transfer near3_transfer on off vdd 0 tg wn=8u wp=16u
+xtransfer_n2 near2_transfer 0 on off vdd 0 tg wn=8u wp=20u
+xtransfer_t3 net_transfer near3_transfer on off vdd 0 tg wn=8u wp=20u
 xtransfer_c3 near3_transfer far3_transfer cap_cmim w=73u l=73u
-xtransfer_f3 far3_transfer 0 on off vdd 0 tg wn=8u wp=16u
-xtransfer_t4 net_transfer near4_transfer on off vdd 0 tg wn=8u wp=16u
+xtransfer_f3 far3_transfer 0 on off vdd 0 tg wn=4u wp=10u
+xtransfer_t4 net_transfer near4_transfer on off vdd 0 tg wn=8u wp=20u
 xtransfer_c4 near4_transfer far4_transfer cap_cmim w=73u l=73u
-xtransfer_f4 far4_transfer 0 on off vdd 0 tg wn=8u wp=16u
+xtransfer_f4 far4_transfer 0 on off vdd 0 tg wn=4u wp=10u
 cw_net_transfer net_transfer 0 60f
 cw_out_transfer out_transfer 0 10f
 cw_y1_transfer y1_transfer 0 5f
@@ -43,10 +44,10 @@ iinject_transfer 0 in_transfer dc 0 ac 0
 * integrator holding in u1 and u2: cy alone in feedback
 ib_holding 0 ib_holding 10u
 xholding vcm in_holding out_holding ib_holding vdd 0 amp2
-xholding_i1 out_holding y1_holding on off vdd 0 tg wn=4u wp=8u
+xholding_i1 out_holding y1_holding on off vdd 0 tg wn=4u wp=10u
 xholding_cy y1_holding y2_holding cap_cmim w=73u l=73u
-xholding_i2 y2_holding net_holding on off vdd 0 tg wn=16u wp=32u
-xholding_ir out_holding net_holding off on vdd 0 tg wn=4u wp=8u
+xholding_i2 y2_holding net_holding on off vdd 0 tg wn=8u wp=20u
+xholding_ir out_holding net_holding off on vdd 0 tg wn=4u wp=10u
 cw_net_holding net_holding 0 60f
 cw_out_holding out_holding 0 10f
 cw_y1_holding y1_holding 0 5f
@@ -58,10 +59,10 @@ iinject_holding 0 in_holding dc 0 ac 0
 * integrator holding while a 2 pf hold capacitor samples its output through about 1 kohm
 ib_sample 0 ib_sample 10u
 xsample vcm in_sample out_sample ib_sample vdd 0 amp2
-xsample_i1 out_sample y1_sample on off vdd 0 tg wn=4u wp=8u
+xsample_i1 out_sample y1_sample on off vdd 0 tg wn=4u wp=10u
 xsample_cy y1_sample y2_sample cap_cmim w=73u l=73u
-xsample_i2 y2_sample net_sample on off vdd 0 tg wn=16u wp=32u
-xsample_ir out_sample net_sample off on vdd 0 tg wn=4u wp=8u
+xsample_i2 y2_sample net_sample on off vdd 0 tg wn=8u wp=20u
+xsample_ir out_sample net_sample off on vdd 0 tg wn=4u wp=10u
 xsample_top out_sample top_sample on off vdd 0 tg wn=2u wp=4u
 xsample_ch top_sample 0 cap_cmim w=36.5u l=36.5u
 cw_net_sample net_sample 0 60f
@@ -75,9 +76,9 @@ iinject_sample 0 in_sample dc 0 ac 0
 * integrator at unity in z and c: cy dumped, c1..c4 off s
 ib_unity 0 ib_unity 10u
 xunity vcm in_unity out_unity ib_unity vdd 0 amp2
-xunity_ir out_unity net_unity on off vdd 0 tg wn=2u wp=4u
-xunity_i1 out_unity y1_unity off on vdd 0 tg wn=4u wp=8u
-xunity_i2 net_unity y2_unity off on vdd 0 tg wn=16u wp=32u
+xunity_ir out_unity net_unity on off vdd 0 tg wn=4u wp=10u
+xunity_i1 out_unity y1_unity off on vdd 0 tg wn=4u wp=10u
+xunity_i2 net_unity y2_unity off on vdd 0 tg wn=8u wp=20u
 cw_net_unity net_unity 0 60f
 cw_out_unity out_unity 0 100f
 vinject_unity in_unity net_unity dc 0 ac 1
@@ -116,21 +117,21 @@ ib_step 0 ib_step 10u
 vstep step_source 0 dc 0 pwl(0 0 50n 0 52n -0.25 550n -0.25 552n 0 1050n 0 1052n 0.25 1550n 0.25 1552n 0)
 rstep step_source plates_step 10
 xstep vcm in_step out_step ib_step vdd 0 amp2
-xstep_i1 out_step y1_step on off vdd 0 tg wn=4u wp=8u
+xstep_i1 out_step y1_step on off vdd 0 tg wn=4u wp=10u
 xstep_cy y1_step y2_step cap_cmim w=73u l=73u
-xstep_i2 y2_step in_step on off vdd 0 tg wn=16u wp=32u
-xstep_t1 in_step far1_step on off vdd 0 tg wn=4u wp=8u
+xstep_i2 y2_step in_step on off vdd 0 tg wn=8u wp=20u
+xstep_t1 in_step far1_step on off vdd 0 tg wn=8u wp=20u
 xstep_c1 far1_step near1_step cap_cmim w=73u l=73u
-xstep_n1 near1_step plates_step on off vdd 0 tg wn=8u wp=16u
-xstep_t2 in_step far2_step on off vdd 0 tg wn=4u wp=8u
+xstep_n1 near1_step plates_step on off vdd 0 tg wn=8u wp=20u
+xstep_t2 in_step far2_step on off vdd 0 tg wn=8u wp=20u
 xstep_c2 far2_step near2_step cap_cmim w=73u l=73u
-xstep_n2 near2_step plates_step on off vdd 0 tg wn=8u wp=16u
-xstep_t3 in_step near3_step on off vdd 0 tg wn=8u wp=16u
+xstep_n2 near2_step plates_step on off vdd 0 tg wn=8u wp=20u
+xstep_t3 in_step near3_step on off vdd 0 tg wn=8u wp=20u
 xstep_c3 near3_step far3_step cap_cmim w=73u l=73u
-xstep_f3 far3_step plates_step on off vdd 0 tg wn=8u wp=16u
-xstep_t4 in_step near4_step on off vdd 0 tg wn=8u wp=16u
+xstep_f3 far3_step plates_step on off vdd 0 tg wn=4u wp=10u
+xstep_t4 in_step near4_step on off vdd 0 tg wn=8u wp=20u
 xstep_c4 near4_step far4_step cap_cmim w=73u l=73u
-xstep_f4 far4_step plates_step on off vdd 0 tg wn=8u wp=16u
+xstep_f4 far4_step plates_step on off vdd 0 tg wn=4u wp=10u
 cw_in_step in_step 0 60f
 cw_out_step out_step 0 10f
 cw_y1_step y1_step 0 5f

@@ -9,7 +9,7 @@
 - Fix: pmos cascodes 64.5u (vdsat down at the same 60 uA) and the lower cascodes' bias triode 6u instead
   of 7.5u, which leaves them 0.18-0.20 V, 25-55 mV above vdsat. At ss_hot the -6 dB points are 0.869
   and 2.101 V, with 89.7 dB at 1.0 V and 88.3 dB at 2.0 V. Supply current is unchanged (333 uA at tt).
-  The least phase margin (receiver) fell by 0.6-1.0 deg: 59.7 (tt), 62.8 (ss_hot), 59.6 (ss_cold),
+  The least phase margin (receiver) fell by 0.6-0.8 deg: 59.7 (tt), 62.8 (ss_hot), 59.6 (ss_cold),
   56.5 deg (ff_cold).
 - Attempts, on a copy of the bench's swing loop and then the whole bench, at ss_hot and ff_cold:
   pmos cascode l=1u, 2.017 V; pcascode bias triode l=1u, 2.076 V but 87.7 dB peak; pmos cascodes 86u
