@@ -3,6 +3,7 @@
 * and the load and code vectors as digital nodes load_d c9_d .. c0_d
 .include spice/maecid.spice
 .include spice/tg.spice
+.include spice/tg_dummy.spice
 .include spice/lvlshift.spice
 .include spice/driver.spice
 .include spice/monitor.spice

@@ -1,5 +1,6 @@
 * hold: the hold at frame speed after the real integrator, nulls and words in turn, one null far from vcm
 .include spice/tg.spice
+.include spice/tg_dummy.spice
 .include spice/lvlshift.spice
 .include spice/driver.spice
 .include spice/amp2.spice

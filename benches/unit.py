@@ -1,4 +1,8 @@
-"""unit and unit_skew: unit charges of C1..C4 from the steps of vint, and their spread."""
+"""unit and unit_skew: unit charges of C1..C4 from the steps of vint, and their spread.
+
+Each capacitor's charge is also read from its plates at the end of U2 (received) and set against what
+reached Cy (transferred), so that a spread can be told apart into the two.
+"""
 
 import os
 import sys
@@ -11,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools.measure import (  # noqa: E402
     MeasureError, held_level, read_wrdata, rising_edges, sample, unit_spread_pct)
 
-NAMES = ["v(vint)", "v(vs_hi)", "v(vs_lo)", "v(t)", "v(cy_ramp)", "i(vcy)", "i(vidd)"]
+HELD = ["v(held1)", "v(held2)", "v(held3)", "v(held4)"]
+NAMES = ["v(vint)", "v(vs_hi)", "v(vs_lo)", "v(t)", "v(cy_ramp)", "i(vcy)", "i(vidd)", *HELD]
 # the deck's order of units: C1 +, C1 -, C2 +, C2 -, C3 +, C3 -, C4 +, C4 -
 UNITS = 8
 # copy of cy: its ramp runs from 100 ns to 900 ns
@@ -20,6 +25,9 @@ RAMP_WINDOW = (300e-9, 800e-9)
 # ending 98 ns after t closes again (the level the dac reads at the end of its 100 ns transfer)
 LEVEL_WINDOW = (22e-9, 2e-9)
 READ_AFTER_CLOSE = (78e-9, 98e-9)
+# the plates are read over 8 ns ending 13 ns before t closes, that is just before the end of U2, when the
+# receiver's switches open
+HELD_BEFORE_CLOSE = (21e-9, 13e-9)
 # vint rests near vcm, 1.5 V, and moves a few mV a unit
 VINT_RANGE = (1.0, 2.0)
 
@@ -65,15 +73,19 @@ def measure(run):
             raise MeasureError(
                 f"vint sits at {level:.4f} V before the unit at {edge * 1e9:.0f} ns, outside"
                 f" {low}-{high} V: the integrator is not holding its summing node")
-    steps = []
-    for edge, level in zip(edges, starts):
+    steps, received = [], []
+    for index, (edge, level) in enumerate(zip(edges, starts)):
         later = closes[closes > edge]
         if later.size == 0:
             raise MeasureError(f"t never closes after the unit that starts at {edge * 1e9:.0f} ns")
         begin, end = READ_AFTER_CLOSE
         steps.append(held_level(time, data["v(vint)"], later[0] + begin, later[0] + end) - level)
+        plates = data[HELD[index // 2]]
+        early, late = HELD_BEFORE_CLOSE
+        rest = held_level(time, plates, edge - before, edge - after)
+        received.append(held_level(time, plates, later[0] - early, later[0] - late) - rest)
 
-    charges = []
+    charges, receipts = [], []
     for capacitor in range(4):
         up, down = steps[2 * capacitor], steps[2 * capacitor + 1]
         if not (up > 0 and down < 0):
@@ -81,12 +93,19 @@ def measure(run):
                 f"C{capacitor + 1}: vint steps {up * 1e3:.4f} mV up and {down * 1e3:.4f} mV down,"
                 " expected one of each sign")
         charges.append(cy * (up - down) / 2)
+        # the capacitors are drawn as cy scaled, so cy at this corner stands for their value
+        receipts.append(cy * (received[2 * capacitor] - received[2 * capacitor + 1]) / 2)
+    transfers = [charge / receipt for charge, receipt in zip(charges, receipts)]
 
     first, last = edges[0], edges[-1] + period - after
     taps = data["v(vs_hi)"] - data["v(vs_lo)"]
     return {
         "spread_pct": unit_spread_pct(charges),
         **{f"q{index + 1}_fc": charge * 1e15 for index, charge in enumerate(charges)},
+        "received_spread_pct": unit_spread_pct(receipts),
+        **{f"received{index + 1}_fc": receipt * 1e15 for index, receipt in enumerate(receipts)},
+        "transfer_spread_pct": unit_spread_pct(transfers),
+        **{f"transfer{index + 1}_pct": (ratio - 1) * 100 for index, ratio in enumerate(transfers)},
         "vs_mv": held_level(time, taps, first, last) * 1e3,
         "cy_pf": cy * 1e12,
         "supply_ua": held_level(time, data["i(vidd)"], first, last) * 1e6,

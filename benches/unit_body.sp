@@ -4,6 +4,7 @@
 .include spice/ladder.spice
 .include spice/bias.spice
 .include spice/tg.spice
+.include spice/tg_dummy.spice
 .include spice/ota_fc.spice
 .include spice/amp2.spice
 
@@ -29,6 +30,12 @@ xint s a b vint vcm ibi i i_b d d_b ir ir_b vdd 0 integrator
 * copy of cy on a 1 V ramp: its current gives cy at this corner, for the charges in fC
 vcy cy_ramp 0 pwl(0 0 100n 0 900n 1)
 xcy_copy cy_ramp 0 cap_cmim w=73u l=73u
+
+* charge each of C1..C4 holds over cy's, from its plates and drawn value, oriented as it delivers to s
+bheld1 held1 0 v={scale1}*(v(xcore.near1)-v(xcore.far1))
+bheld2 held2 0 v={scale2}*(v(xcore.near2)-v(xcore.far2))
+bheld3 held3 0 v={scale3}*(v(xcore.far3)-v(xcore.near3))
+bheld4 held4 0 v={scale4}*(v(xcore.far4)-v(xcore.near4))
 
 * switch schedule: 100 ns phases; at each boundary the switches that change open at once and
 * the new ones close 11 ns later (1 ns edges, 10 ns with all of them open)
@@ -154,12 +161,12 @@ rir ir_source ir 100
 rir_b ir_b_source ir_b 100
 
 .control
-save v(vint) v(vs_hi) v(vs_lo) v(t) v(cy_ramp) i(vcy) i(vidd)
+save v(vint) v(vs_hi) v(vs_lo) v(t) v(cy_ramp) i(vcy) i(vidd) v(held1) v(held2) v(held3) v(held4)
 shell rm -f unit.txt
 tran 0.1n 6200n 0 1n
 set wr_singlescale
 set wr_vecnames
 * 9 digits cannot tell apart the time points of a sub-10 fs step near an edge
 set numdgt=15
-wrdata unit.txt v(vint) v(vs_hi) v(vs_lo) v(t) v(cy_ramp) i(vcy) i(vidd)
+wrdata unit.txt v(vint) v(vs_hi) v(vs_lo) v(t) v(cy_ramp) i(vcy) i(vidd) v(held1) v(held2) v(held3) v(held4)
 .endc

@@ -13,6 +13,12 @@ xd1 y1 a d d_b vdd vss tg wn=8u wp=20u       ; opens with y1 back at vcm, so its
 xd2 y2 b d d_b vdd vss tg wn=8u wp=20u
 xir vint s ir ir_b vdd vss tg wn=4u wp=10u
 
+* dummies on s and on cy's plate at vcm; y1 follows vint and gets none
+xi2_s s i i_b vdd vss tg_dummy wn=8u wp=20u
+xi2_y2 y2 i i_b vdd vss tg_dummy wn=8u wp=20u
+xd2_y2 y2 d d_b vdd vss tg_dummy wn=8u wp=20u
+xir_s s ir ir_b vdd vss tg_dummy wn=4u wp=10u
+
 * wire load estimate
 cw_y1 y1 vss 5f
 cw_y2 y2 vss 37f

@@ -64,6 +64,14 @@ xt3 near3 s t t_b vdd vss tg wn=8u wp=20u
 xt4 near4 s t t_b vdd vss tg wn=8u wp=20u
 xch2 far3 near4 ch ch_b vdd vss tg wn=4u wp=10u
 
+* dummies on the nodes that stay near vcm: s, and the near plates that carry a unit to b or stay on a
+* while a is in a loop. The moving plates get none, since a dummy's gate capacitance there is radix
+* error, and a and b get none, since it would add to the unit on every step
+xt_s s t t_b vdd vss tg_dummy wn=32u wp=80u   ; the four transfer gates
+xt3_near3 near3 t t_b vdd vss tg_dummy wn=8u wp=20u
+xn1_near1 near1 n1 n1_b vdd vss tg_dummy wn=8u wp=20u
+xn3_near3 near3 n3 n3_b vdd vss tg_dummy wn=8u wp=20u
+
 * wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
 cw_n1 near1 vss {37f*scale1}
 cw_n2 near2 vss {37f*scale2}
