@@ -67,7 +67,8 @@ xch2 far3 near4 ch ch_b vdd vss tg wn=4u wp=10u
 * dummies on the nodes that stay near vcm: s, and near1 and near3, whose charge joins a or b in C.
 * The moving plates get none, since a dummy's gate capacitance there is radix error, and a and b get
 * none, since it would add to every unit. The one of t3 rides on b while C3 takes a unit (C3 about
-* 1.3 % above the others at tt), but without it the constant a circulation is 2 to 9 times larger at tt and ff_cold
+* 1.3 % above the others at tt), but without it the constant a circulation is 2 to 9 times larger
+* at tt and ff_cold
 xt_s s t t_b vdd vss tg_dummy wn=32u wp=80u   ; the four transfer gates
 xt3_near3 near3 t t_b vdd vss tg_dummy wn=8u wp=20u
 xn1_near1 near1 n1 n1_b vdd vss tg_dummy wn=8u wp=20u
