@@ -64,6 +64,16 @@ xt3 near3 s t t_b vdd vss tg wn=8u wp=20u
 xt4 near4 s t t_b vdd vss tg wn=8u wp=20u
 xch2 far3 near4 ch ch_b vdd vss tg wn=4u wp=10u
 
+* dummies on the nodes that stay near vcm: s, and near1 and near3, whose charge joins a or b in C.
+* The moving plates get none, since a dummy's gate capacitance there is radix error, and a and b get
+* none, since it would add to every unit. The one of t3 rides on b while C3 takes a unit (C3 about
+* 1.3 % above the others at tt), but without it the constant a circulation is 2 to 9 times larger
+* at tt and ff_cold
+xt_s s t t_b vdd vss tg_dummy wn=32u wp=80u   ; the four transfer gates
+xt3_near3 near3 t t_b vdd vss tg_dummy wn=8u wp=20u
+xn1_near1 near1 n1 n1_b vdd vss tg_dummy wn=8u wp=20u
+xn3_near3 near3 n3 n3_b vdd vss tg_dummy wn=8u wp=20u
+
 * wire load estimate: mim bottom plate 7 aF/um2 to substrate, top plates and routing 3 fF a node
 cw_n1 near1 vss {37f*scale1}
 cw_n2 near2 vss {37f*scale2}
