@@ -1,5 +1,4 @@
 * integrator: charge-summing amplifier with Cy, which is also dumped between a and b
-* ports: s (summing node) a b (generator nodes) vint vcm ib, switch enables with complements, vdd vss
 .subckt integrator s a b vint vcm ib i i_b d d_b ir ir_b vdd vss
 xamp vcm s vint ib vdd vss amp2
 

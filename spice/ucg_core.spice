@@ -1,7 +1,5 @@
 * ucg_core: unit-charge generator, OTA1 and OTA2 holding the two ends of Cx, C1..C4 and their switches
 * scale1..4 change C1..C4 from their drawn 8 pF, for the capacitance-independence bench
-* ports: a b (virtual grounds) o1 o2 (OTA outputs) s (summing node) vcm_g vs_hi vs_lo (ladder taps)
-*        ib1 ib2 (bias), switch enables with complements, vdd vss
 .subckt ucg_core a b o1 o2 s vcm_g vs_hi vs_lo ib1 ib2
 + ha ha_b hb hb_b n1 n1_b n2 n2_b n3 n3_b n4 n4_b f1 f1_b f2 f2_b f3 f3_b f4 f4_b
 + t t_b ch ch_b su su_b sd sd_b sr sr_b vdd vss
