@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed by reading it against the specification (R1-R10, S1-S4), the first whole-DAC
 runs were reviewed with one simulation of the landed circuit at tt (F1-F14), and the null conversion was
-reviewed against the sequencer and the hold as landed (R11-R16). Each accepted case is listed with its
+reviewed against the sequencer and the hold as landed (R11-R16), and the circuit that converts at tt
+was reviewed against its ledger at every corner (G1-G6). Each accepted case is listed with its
 severity, the fix the design now carries (or the reason there is none), the test or run that covers it,
 and its status. Severity is *high* where a binding row or the output itself fails, *medium* where
 accuracy suffers within the rows' reach, *low* where only a margin shrinks. Figures in the status column
@@ -299,3 +300,78 @@ Null conversion (R11-R16)
      - Refreshes that average into the held value.
      - droop, model
      - Not built yet.
+
+Circuit that converts at tt (G1-G6)
+-----------------------------------
+
+The landed circuit was read against its ledger at each corner. Every balance that made tt work (the
+width ratio of the gates, the Vs tap, the chain-middle capacitor) had been set at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - The null is sampled through a lone nmos, which at ss and 3.0 V passes little above 1.8-2.0 V and
+       does not settle 2 pF in H, so the null is held short and code 0 lands 0.28-0.67 V high at the ss
+       corners.
+     - high
+     - Transmission gates for the null's sampling switches, with a 0.35 um pmos; the four pmos on m
+       narrowed to match, for the well leakage (notes/hold-null-switch.md).
+     - hold (a null 0.5 V above VCM), droop at 110 C, zero
+     - Built. A null 0.5 V above VCM at ss_hot is held within 12-15 mV (49-52 mV with the nmos); droop
+       0.120-0.166 LSB at the four corners (signoff sim, 6ae7566). zero at the corners: STATUS_ZERO
+   * - G2
+     - The constant charge a circulation rests on the nmos/pmos width ratio: +2.8 mV at ss_hot and
+       -7.3 mV at ff_cold, so the null's VINT leaves its range.
+     - high
+     - Half-size dummies of each type, driven by the complementary edges, on s, y2, near1 and near3
+       (``spice/tg_dummy.spice``, notes/tg-dummy-balance.md); not on a, b or the moving plates, where
+       they moved the unit and the radix. The idle side's waste capacitor is not built.
+     - ledger at every corner (ledger_circulation), zero, convert
+     - STATUS_G2
+   * - G3
+     - A and B units differ (unit_drawn 1.8 % at tt, 7.9 % at ss_hot).
+     - high
+     - The unit bench splits the spread into the charge each capacitor received (from its plates) and
+       what reached Cy (notes/unit-receive-transfer.md). The transfer is the larger part at tt and
+       ss_hot; C1, whose far plate is the chain's middle, delivers most. No architecture change is built.
+     - unit, unit_skew at every corner
+     - Open: unit 2.19 % (received 1.38 %, transfer 1.80 %) at tt and 8.14 % at ss_hot (signoff sim,
+       fa1d4b9).
+   * - G4
+     - The first digit's U1 followed Z2, every other digit's T4, so d4 came out 3 % small and the Vs tap
+       was raised for it.
+     - high
+     - The second half of Z2 repeats T4's pattern; seq_cases checks it against every T4
+       (notes/dac-first-digit-history.md).
+     - seq_cases, ledger, dnl_worst
+     - Built. At tt the constant a circulation fell from 3.54 to 0.92 mV and ledger_digit from 19.0 to
+       13.8 % (signoff sim, 4086f12). The Vs tap is not yet set again from the measured unit.
+   * - G5
+     - The dnl rows sit below what reltol 1e-3 resolves, and most of the dnl figure follows the order in
+       which a pair is converted.
+     - high
+     - ``make accuracy`` (doc/accuracy.md): dnl in both orders, zero and the ledger at reltol 1e-3, 1e-4
+       and 3e-5. The OTAs still swing open loop in the break-before-make gaps, and the memory is not
+       found (notes/dac-idle-memory.md).
+     - make accuracy; dnl
+     - Open. At 9b68ad4 the pairs flip sign with the order (511/512: -1.46 against +1.47 LSB at 1e-4), and
+       no tolerance looser than 3e-5 holds dnl within 0.05 LSB of it (1e-3 is 0.37 LSB off), so CI keeps
+       1e-3 and spice-accuracy stays pending.
+   * - G6
+     - At ss_hot the chain OTAs leave their output range and the integrator's transfer does not settle.
+     - high
+     - ota_fc's pmos cascodes widened: output range 0.87-2.10 V at ss_hot, a 0.5 V chain step each way
+       settles to 1e-4 within 77 ns at every corner (notes/ota_fc-output-range.md).
+     - ota_fc, ota_fc_step, amp2_loops, ledger
+     - Open for the integrator: with the real gate sizes amp2_loops leaves 117 (tt), 2098 (ss_hot) and
+       236 ppm (ss_cold) of a T4 step at 90 ns, set by Cy's feedback gates
+       (notes/amp2-transfer-core-gates.md); at ss_hot Cy keeps 3.9 % of the sum after C, through d1, d2 and
+       the OTA loops (notes/tg-dummy-balance.md).
