@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases tests signoff test sim code accuracy crossings lock clean
+.PHONY: all rtl seq-cases tests signoff test sim code accuracy crossings stability-blocks lock clean
 
 all: rtl
 
@@ -55,6 +55,10 @@ accuracy: rtl
 
 crossings: rtl
 	python3 sweeps/crossings.py $(JOBS)
+
+# every amplifier's loop on the real blocks, at one corner: make stability-blocks CORNER=tt
+stability-blocks:
+	signoff sim sweeps/stability.toml stability_blocks --corner $(CORNER) --samples 0 --out build/stability_blocks_$(CORNER)
 
 # refresh the committed copy of the locked limits (never run by CI)
 lock:
