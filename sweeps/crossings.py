@@ -50,9 +50,12 @@ def main():
     for block, bench in BENCHES.items():
         for corner in CORNERS:
             result = results[bench, corner]
-            judged = "; ".join(f"{row} {verdict}: {said}" for row, verdict, said in runs.rows(result["folder"]))
+            verdicts = runs.rows(result["folder"])
+            judged = "; ".join(f"{row} {verdict}: {said}" for row, verdict, said in verdicts)
             found = runs.figures(result["folder"], bench, corner)
-            if result["status"] != 0 or not found:
+            # signoff sim also exits 1 on a missed row, which the table shows as such
+            missed = any(verdict == "missed" for _, verdict, _ in verdicts)
+            if not found or (result["status"] != 0 and not missed):
                 broken.append(f"{bench} at {corner} (exit {result['status']}, {len(found)} figures)")
             shown = ", ".join(f"{name} {value:.4g}" for name, value in found.items()) or "no value"
             lines.append(f"| {block} | {bench} | {corner} | {judged or 'none'} | {shown} | {result['cpu_min']:.1f} |")
