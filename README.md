@@ -125,15 +125,22 @@ The tests (the measurement code's tests, then `signoff run`, whole, on each conf
 `signoff/maecid.toml` while designing. `make lock` refreshes the committed copy of the locked limits;
 nothing that `make test` runs reads outside the project.
 
+Three sweeps are kept out of the sign-off run for their length, and their results are committed:
+`make accuracy` runs dnl with each pair in both orders, zero and the ledger at tt at reltol 1e-3, 1e-4
+and 3e-5 and writes `doc/accuracy.md` (about 250 CPU-minutes); `make crossings` runs each block's
+shortest bench at the crossings of the supply, temperature and process ranges that no locked corner
+covers and writes `doc/crossings.md`; `make stability-blocks CORNER=tt` reads every amplifier's loop on
+the real blocks in each switched configuration (about 19 minutes a corner).
+
 ## Layout of the project
 
 | path | contents |
 |---|---|
-| `spice/` | one block a file: `ota_fc`, `amp2`, `bias`, `tg`, `lvlshift`, `driver`, `monitor`, `ladder`, `ucg_core`, `integrator`, `hold`, and the top `maecid` |
+| `spice/` | one block a file: `ota_fc`, `amp2`, `bias`, `tg`, `tg_dummy`, `lvlshift`, `driver`, `monitor`, `ladder`, `ucg_core`, `integrator`, `hold`, and the top `maecid` |
 | `rtl/` | the sequencer `maecid_seq.sv` and its d_cosim shell |
 | `benches/` | one ngspice deck a row, their post scripts, `dac.py` (load schedules and a clock model of the sequencer), `seq_cases.sv` |
 | `tools/measure.py` | waveform measurements (DNL, unit spread, settling, drift, the ledger's fits), tested in `tests/` |
 | `signoff/` | `maecid.toml`, the locked `maecid.limits.toml`, `pending` |
-| `sweeps/` | `code.toml`, the one-code run of `make code`, kept out of the sign-off run |
-| `doc/` | `design_review.rst` (the review table and the status of each fix) and `datasheet.md` |
+| `sweeps/` | runs kept out of the sign-off run: `code.toml` (`make code`), `accuracy.toml` and `accuracy.py`, `crossings.toml` and `crossings.py`, `stability.toml`, with `runs.py` which they share |
+| `doc/` | `design_review.rst` (the review table and the status of each fix), `datasheet.md`, and the generated `accuracy.md` and `crossings.md` |
 | `notes/` | one note a design failure met: symptom, cause, fix |
