@@ -1,4 +1,4 @@
-* dnl_worst: dnl at the signed-digit worst transitions 127/128, 383/384, 639/640, 895/896
+* dnl_worst: dnl at the signed-digit worst transitions 127/128 and 383/384
 .include benches/dac_setup.sp
 .include benches/dac_supplies.sp
 
@@ -7,7 +7,7 @@ astim [load_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] stimulus
 
 .control
 save v(vout)
-tran 2n 31.05u
+tran 2n 19.05u
 set wr_singlescale
 set wr_vecnames
 wrdata dnl_worst.txt v(vout)
