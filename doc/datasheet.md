@@ -43,21 +43,21 @@ word is converted again 512 clocks after the last word; busy stays low through b
 
 ## Characteristics
 
-Schematic, with estimated wire loads, at the runs of the README's results table, where each figure names
-its command and commit.
+Schematic, with estimated wire loads, from the clean-clone `bash .ci/run` at 39509f7 (the README's results
+table names each run).
 
 | parameter | condition | value |
 |---|---|---|
-| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.34 mW |
-| held-output drift | 100 us, 110 C, refresh held off | 0.125-0.162 LSB |
+| supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.35 mW |
+| held-output drift | 100 us, 110 C, refresh held off | 0.120-0.166 LSB |
 | bias start-up | after a 100 ns supply ramp reaches 90 % | 0.17-0.40 us |
 | vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.0 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
 | load to held output | idle | 2.8 us (28 clocks) |
-| code-0 output | tt, 27 C | 0.4950 V (target 0.5 V +- 15 mV); 16 mismatch samples -16.2 to +3.1 mV off, one outside; the other corners 0.28-0.67 V off: not met |
-| largest error at codes 0, 256, 512, 768, 1023 | tt | 3.8 LSB (code 1023; limit 8); 142-341 LSB at the other corners: not met |
-| dnl at 255/256, 511/512, 767/768 | tt | 1.54 LSB (limit 0.5): not met |
-| unit charge | tt, unit bench | 16.02-16.30 fC at vs = 7.50 mV (LSB x Cy = 15.64 fC; vs sets the whole conversion's gain) |
+| code-0 output | tt, 27 C | 0.4916 V (target 0.5 V +- 15 mV); 16 mismatch samples -23.4 to +0.8 mV off, four outside; the other corners -48 to +31 mV off: not met |
+| largest error at codes 0, 256, 512, 768, 1023 | tt | 5.7 LSB (code 256; limit 8); 24.7 (ff_cold), 82 (ss_cold) and 366 LSB (ss_hot): not met |
+| dnl at 255/256, 511/512, 767/768 | tt | 2.24 LSB (limit 0.5): not met |
+| unit charge | tt, unit bench | 16.01-16.35 fC at vs = 7.50 mV (LSB x Cy = 15.64 fC; vs sets the whole conversion's gain) |
 
 What is not met: convert and zero at the corners other than tt, zero's mismatch samples, dnl and its
 samples, dnl_worst, settle, the ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
