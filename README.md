@@ -9,9 +9,9 @@ capacitors at once. A word is five radix-4 signed digits, converted in a 27-phas
 Whatever a frame adds independently of the code is cancelled by a null conversion: the sequencer also
 converts a word of all-zero digits, and the flip-around hold holds VCM + VINT(word) - VINT(null).
 
-This is a first cut at the typical corner: every block is transistors, nothing is drawn yet, and the
-conversion meets its accuracy row at tt (3.8 LSB) but not yet at the other corners, with mismatch, or in
-dnl and settling. The results table says which rows are met.
+Every block is transistors and nothing is drawn yet. The conversion meets its accuracy row at tt (5.7 LSB)
+but not yet at the other corners, with mismatch, or in dnl and settling. The results table says which rows
+are met.
 
 ## Block diagram
 
@@ -46,64 +46,72 @@ dnl and settling. The results table says which rows are met.
 
 Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
 `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
-`notes/dac-reltol.md`) at commit fe08cd9, verdict SIGNOFF OPEN (every row that misses is on `signoff/pending`), 89 minutes on 8 cores.
+`doc/accuracy.md`) at commit 39509f7. That run was read from its run folders before its last bench
+(dnl_worst, then one run of four pairs) had finished; dnl_worst was then split into two runs of two pairs,
+run at tt with `signoff sim` at 1645ee3. Every row that misses is on `signoff/pending`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| convert_typical | <= 8 LSB | met: 3.79 LSB (codes 0 -2.5, 256 +3.7, 512 -1.5, 768 +3.3, 1023 -3.8) | tt | CI run |
-| convert | <= 8 LSB | met at tt; missed: 341 (ss_hot), 142 (ss_cold), 237 LSB (ff_cold) | every corner | CI run |
-| zero | +-15 mV | met at tt: -5.0 mV; missed: +667 (ss_hot), +278 (ss_cold), +464 mV (ff_cold) | every corner | CI run |
-| zero_mismatch | +-15 mV | missed: -16.2 mV (sample 3); -16.2 to +3.1 mV over the 16 samples | tt | CI run |
-| dnl | <= 0.5 LSB | missed: 1.54 (tt), 229 (ss_hot), 62.8 (ss_cold), 8.8 LSB (ff_cold) | every corner | CI run |
-| dnl_mismatch | <= 0.5 LSB | missed: 0.78 to 3.84 LSB over the 8 samples | tt | CI run |
-| dnl_worst (project) | <= 0.5 LSB | missed: 6.42 (tt), 181 (ss_hot), 99.7 (ss_cold), 13.0 LSB (ff_cold) | every corner | CI run |
-| settle | <= 0.5 LSB | missed: 4.73 (tt), 729 (ss_hot), 60.4 (ss_cold), 10.1 LSB (ff_cold) | every corner | CI run |
-| ledger_circulation (project) | <= 0.3 mV | missed: 3.54 mV | tt | CI run |
-| ledger_digit (project) | <= 0.1 % | missed: 19.0 %; radix error -0.13 % | tt | CI run |
-| droop | <= 0.5 LSB | met: 0.125 (tt), 0.135 (ss_hot, ss_cold), 0.162 LSB (ff_cold) | every corner, 110 C | CI run |
-| power | <= 10 mW | met: 7.34 mW | tt | CI run |
-| unit_skew | <= 0.1 % | missed: 2.59 (tt), 13.8 (ss_hot), 8.25 (ss_cold), 0.94 % (ff_cold) | every corner | CI run |
-| unit_drawn | <= 0.1 % | no layout; schematic 1.77 (tt), 7.86 (ss_hot), 5.30 (ss_cold), 0.88 % (ff_cold) | every corner | CI run |
-| pm_ota | >= 45 deg | met: 64.2-70.5 deg | every corner | CI run (copies of the switch networks, `notes/stability-real-blocks.md`) |
-| pm_integrator | >= 45 deg | met: 70.9-73.5 deg | every corner | as above |
-| pm_buffer | >= 45 deg | met: 76.4-86.4 deg | every corner | as above |
+| convert_typical | <= 8 LSB | met: 5.67 LSB (codes 0 -4.3, 256 +5.7, 512 -1.3, 768 +5.1, 1023 -3.5) | tt | CI run |
+| convert | <= 8 LSB | met at tt; missed: 366 (ss_hot), 82.4 (ss_cold), 24.7 LSB (ff_cold) | every corner | CI run |
+| zero | +-15 mV | met at tt: -8.4 mV; missed: -25.1 (ss_hot), +30.6 (ss_cold), -48.2 mV (ff_cold) | every corner | CI run |
+| zero_mismatch | +-15 mV | missed: -23.4 mV (sample 3); -23.4 to +0.8 mV over the 16 samples, four outside | tt | CI run |
+| dnl | <= 0.5 LSB | missed: 2.24 (tt), 984 (ss_hot), 93.5 (ss_cold), 1.50 LSB (ff_cold) | every corner | CI run |
+| dnl_mismatch | <= 0.5 LSB | missed: 1.21 to 5.02 LSB over the 8 samples | tt | CI run |
+| dnl_worst (project) | <= 0.5 LSB | missed: 9.01 LSB (127/128) | tt | signoff sim, 1645ee3 |
+| dnl_worst_upper (project) | <= 0.5 LSB | missed: 8.19 LSB (895/896) | tt | signoff sim, 1645ee3 |
+| settle | <= 0.5 LSB | missed: 6.90 (tt), 91.0 (ss_hot), 293 (ss_cold), 1.05 LSB (ff_cold) | every corner | CI run |
+| ledger_circulation (project) | <= 0.3 mV | missed: 0.41 (tt), 8.49 (ss_hot), 0.39 mV (ss_cold); met: 0.21 mV (ff_cold) | every corner | CI run |
+| ledger_digit (project) | <= 0.1 % | missed: 18.6 (tt), 157 (ss_hot), 21.0 (ss_cold), 3.5 % (ff_cold); radix error -0.19, +4.98, +0.57, -0.42 % | every corner | CI run |
+| droop | <= 0.5 LSB | met: 0.120 (tt), 0.132 (ss_hot, ss_cold), 0.166 LSB (ff_cold) | every corner, 110 C | CI run |
+| power | <= 10 mW | met: 7.35 mW | tt | CI run |
+| unit_skew | <= 0.1 % | missed: 3.00 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.27 % (ff_cold) | every corner | CI run |
+| unit_drawn | <= 0.1 % | no layout; schematic 2.12 (tt), 8.14 (ss_hot), 5.65 (ss_cold), 1.65 % (ff_cold) | every corner | CI run |
+| pm_ota | >= 45 deg | met: 63.5-69.7 deg on copies of the switch networks; 42.5 deg at tt on the real blocks (`make stability-blocks`, `notes/stability-real-blocks.md`) | every corner | CI run |
+| pm_integrator | >= 45 deg | met: 70.9-73.5 deg (copies); 65.3 deg at tt on the real blocks | every corner | as above |
+| pm_buffer | >= 45 deg | met: 76.4-86.4 deg (copies); 68.6 deg at tt on the real blocks | every corner | as above |
 | startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
-| powerup (project) | <= 50 mV | met: 8.5 (tt), 12.0 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
-| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns | every corner | CI run |
-| sequencer_cases (project) | 0 | met: 0 failures | | CI run |
+| powerup (project) | <= 50 mV | see `signoff/pending` and the closing figures of the next CI run; 8.2-12.0 mV at fe08cd9 | every corner | CI run at fe08cd9 |
+| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns at fe08cd9; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run at fe08cd9 |
+| sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, 1645ee3 |
 | inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
 
-One conversion of code 300 at tt (`make code CODE=300`, ad7f734, before the repairs above) held 0.9525 V against 1.0859 V; not run again since.
+One conversion of code 300 at tt (`make code CODE=300`) gave 1.0892 V against 1.0859 V (+1.66 LSB, 4.7
+minutes) on a clean clone at 5772b80; it has not been run since the changes below.
 
-What the conversion at tt was missing, and what was done (each in `notes/`): a unit digit's receiver
-floated as an island that kept its switches' opening charge, which an idle capacitor did not
-(`dac-receiver-island.md`: every U1 now starts alike, the step and the idle capacitors follow at its
-middle); the chain's middle node made every T4 take 4.05 times the sum (`dac-chain-middle.md`: a 0.2 pF
-capacitor switched across the chain's o-side capacitor in C); the hold buffer's reference dragged the
-integrator's for a microsecond after each H (`dac-hold-reference-drag.md`: its own divider); and each frame
-kept on C1..C4 what the last one left (`dac-frame-memory.md`: C1..C4 on S in the first half of the second
-Z); and Cy, emptied through OTA1 and OTA2 in Z, left them slewing into the next frame's reset, so that
-a word's first digit depended on the word before (`dac-cy-dump.md`: Cy now empties round its own loop in
-Z, C1..C4 rest for 150 ns, and the ladder's vs was raised 2.8 % for the unit's gain). What is left at
-tt: a unit on the A side and one on the B side differ by a constant (ledger_digit 19.0 %, CI run), and
-each circulation adds 3.54 mV that only the null cancels; the corners miss by far, since the switch charges,
-the compensation and the gain were set at tt.
+The simulator's accuracy, each block at the range crossings, and every amplifier's loop on the real
+blocks are in `doc/accuracy.md`, `doc/crossings.md` and `notes/stability-real-blocks.md`.
 
-The CI run took 89 minutes on 8 cores (`time bash .ci/run`: 586 CPU-minutes; the spec check 5334 s),
-against 94 for the last landing. Each bench's runs and CPU minutes, from the run folders' ngspice times
-(frames: a null and the words listed in `benches/dac.py`; dnl_worst starts about an hour in and sets the
-end):
+What the conversion was missing, and what was done (each in `notes/`). At tt: a unit digit's receiver
+floated as an island (`dac-receiver-island.md`), the chain's middle node made every T4 take 4.05 times the
+sum (`dac-chain-middle.md`), the hold buffer's reference dragged the integrator's (`dac-hold-reference-drag.md`),
+each frame kept on C1..C4 what the last one left (`dac-frame-memory.md`) and Cy's dump through the OTAs
+reached the next frame (`dac-cy-dump.md`). For the corners: the first digit's U1 now follows the same
+edges as every other digit's (`dac-first-digit-history.md`), the switch charge on s, Cy's plate at vcm and
+the near plates is taken back by half-size dummies of each type on the complementary edges
+(`tg-dummy-balance.md`), the null is sampled through transmission gates (`hold-null-switch.md`) and the
+OTA's output range covers the chain's swing at ss_hot (`ota_fc-output-range.md`). Code 0 now lands within
+49 mV at every corner (from 0.28-0.67 V) and convert within 25 LSB at ff_cold (from 237). What is left: at
+ss_hot the dump of Cy in C does not settle (`dac-dump-settling-ss.md`); an A-side unit and a B-side unit
+differ, mostly in what reaches Cy (`unit-receive-transfer.md`), which sets dnl_worst; and a word reads
+differently after a word than after a null (`dac-idle-memory.md`), which sets dnl and settle at tt.
 
-| bench | frames a run | runs | CPU-minutes | longest run, minutes |
+The CI run at 39509f7 started at 17:40 and had run every bench but the four-pair dnl_worst 95 minutes
+later; that dnl_worst started about 80 minutes in and would have set the end past 120 minutes, which is
+why it now runs as two runs of two pairs. The wall minutes of each ngspice run, from its run folder (the
+run shared the machine with up to ten other simulations for its first 15 minutes, with about nine later):
+
+| bench | frames a run | runs | minutes, summed | longest run, minutes |
 |---|---|---|---|---|
-| dnl | 7 | 12 | 225 | 27.4 |
-| zero | 2 | 20 | 114 | 8.9 |
-| dnl_worst | 9 | 4 | 90 | 31.5 |
-| convert | 6 | 4 | 71 | 24.7 |
-| settle | 5 | 4 | 51 | 17.3 |
-| powerup | 2 | 4 | 24 | 8.0 |
-| ledger, power | 2 | 1 each | 4.7 each | 4.7 |
-| unit, unit_skew, droop, startup, stability, drivers | | 4 each | under 1.2 each | 0.3 |
+| dnl | 7 | 12 | 299 | 37 |
+| zero | 2 | 20 | 151 | 12 |
+| convert | 6 | 4 | 88 | 31 |
+| settle | 5 | 4 | 78 | 27 |
+| ledger | 2 | 4 | 35 | 12 |
+| powerup | 2 | 4 | 17 | 8 |
+| power | 2 | 1 | 7 | 7 |
+| dnl_worst, dnl_worst_upper | 5 each | 4 each | not yet measured in a CI run (about 17 minutes each at tt) | |
+| unit, unit_skew, droop, startup, stability, drivers | | 4 each | under 2 each | under 1 |
 
 ## Running it
 
