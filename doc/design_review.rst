@@ -326,7 +326,9 @@ width ratio of the gates, the Vs tap, the chain-middle capacitor) had been set a
        narrowed to match, for the well leakage (notes/hold-null-switch.md).
      - hold (a null 0.5 V above VCM), droop at 110 C, zero
      - Built. A null 0.5 V above VCM at ss_hot is held within 12-15 mV (49-52 mV with the nmos); droop
-       0.120-0.166 LSB at the four corners (signoff sim, 6ae7566). zero at the corners: STATUS_ZERO
+       0.120-0.166 LSB at the four corners (signoff sim, 6ae7566). Code 0 at the
+       corners -25.1 (ss_hot), +30.6 (ss_cold), -48.2 mV (ff_cold), from +667, +278 and +464 mV (CI run,
+       39509f7).
    * - G2
      - The constant charge a circulation rests on the nmos/pmos width ratio: +2.8 mV at ss_hot and
        -7.3 mV at ff_cold, so the null's VINT leaves its range.
@@ -335,7 +337,9 @@ width ratio of the gates, the Vs tap, the chain-middle capacitor) had been set a
        (``spice/tg_dummy.spice``, notes/tg-dummy-balance.md); not on a, b or the moving plates, where
        they moved the unit and the radix. The idle side's waste capacitor is not built.
      - ledger at every corner (ledger_circulation), zero, convert
-     - STATUS_G2
+     - Open: 0.41 (tt), 8.49 (ss_hot), 0.39 (ss_cold) and 0.21 mV a circulation (ff_cold, met), from 3.54 at
+       tt and 2.8 to -7.3 mV at the corners; the null's VINT ends within 40 mV of VCM except at ss_hot,
+       where the dump of Cy in C does not settle (notes/dac-dump-settling-ss.md) (CI run, 39509f7).
    * - G3
      - A and B units differ (unit_drawn 1.8 % at tt, 7.9 % at ss_hot).
      - high
@@ -353,7 +357,9 @@ width ratio of the gates, the Vs tap, the chain-middle capacitor) had been set a
        (notes/dac-first-digit-history.md).
      - seq_cases, ledger, dnl_worst
      - Built. At tt the constant a circulation fell from 3.54 to 0.92 mV and ledger_digit from 19.0 to
-       13.8 % (signoff sim, 4086f12). The Vs tap is not yet set again from the measured unit.
+       13.8 % (signoff sim, 4086f12). dnl_worst at tt is 9.0 LSB (127/128) and 8.2 LSB (895/896)
+       (signoff sim, 1645ee3), now set by the A-side against the B-side unit (G3). The Vs tap is not yet
+       set again from the measured unit.
    * - G5
      - The dnl rows sit below what reltol 1e-3 resolves, and most of the dnl figure follows the order in
        which a pair is converted.
