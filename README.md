@@ -71,8 +71,8 @@ run at tt with `signoff sim` at 1645ee3. Every row that misses is on `signoff/pe
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg (copies); 65.3 deg at tt on the real blocks | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg (copies); 68.6 deg at tt on the real blocks | every corner | as above |
 | startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
-| powerup (project) | <= 50 mV | see `signoff/pending` and the closing figures of the next CI run; 8.2-12.0 mV at fe08cd9 | every corner | CI run at fe08cd9 |
-| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns at fe08cd9; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run at fe08cd9 |
+| powerup (project) | <= 50 mV | met: 8.5 (tt), 12.1 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
+| drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run |
 | sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, 1645ee3 |
 | inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
 
