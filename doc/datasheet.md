@@ -51,7 +51,7 @@ table names each run).
 | supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.35 mW |
 | held-output drift | 100 us, 110 C, refresh held off | 0.120-0.166 LSB |
 | bias start-up | after a 100 ns supply ramp reaches 90 % | 0.17-0.40 us |
-| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.0 mV |
+| vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.1 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
 | load to held output | idle | 2.8 us (28 clocks) |
 | code-0 output | tt, 27 C | 0.4916 V (target 0.5 V +- 15 mV); 16 mismatch samples -23.4 to +0.8 mV off, four outside; the other corners -48 to +31 mV off: not met |
