@@ -58,8 +58,8 @@ run at tt with `signoff sim` at 1645ee3. Every row that misses is on `signoff/pe
 | zero_mismatch | +-15 mV | missed: -23.4 mV (sample 3); -23.4 to +0.8 mV over the 16 samples, four outside | tt | CI run |
 | dnl | <= 0.5 LSB | missed: 2.24 (tt), 984 (ss_hot), 93.5 (ss_cold), 1.50 LSB (ff_cold) | every corner | CI run |
 | dnl_mismatch | <= 0.5 LSB | missed: 1.21 to 5.02 LSB over the 8 samples | tt | CI run |
-| dnl_worst (project) | <= 0.5 LSB | missed: 9.01 LSB (127/128) | tt | signoff sim, 1645ee3 |
-| dnl_worst_upper (project) | <= 0.5 LSB | missed: 8.19 LSB (895/896) | tt | signoff sim, 1645ee3 |
+| dnl_worst (project) | <= 0.5 LSB | missed: 9.01 LSB (127/128) at tt; as four pairs, 302 (ss_hot), 9.72 LSB (ff_cold) | tt; corners as four pairs | signoff sim, 1645ee3; CI run |
+| dnl_worst_upper (project) | <= 0.5 LSB | missed: 8.19 LSB (895/896) at tt; as four pairs, 451 (ss_hot), 9.91 LSB (ff_cold) | tt; corners as four pairs | signoff sim, 1645ee3; CI run |
 | settle | <= 0.5 LSB | missed: 6.90 (tt), 91.0 (ss_hot), 293 (ss_cold), 1.05 LSB (ff_cold) | every corner | CI run |
 | ledger_circulation (project) | <= 0.3 mV | missed: 0.41 (tt), 8.49 (ss_hot), 0.39 mV (ss_cold); met: 0.21 mV (ff_cold) | every corner | CI run |
 | ledger_digit (project) | <= 0.1 % | missed: 18.6 (tt), 157 (ss_hot), 21.0 (ss_cold), 3.5 % (ff_cold); radix error -0.19, +4.98, +0.57, -0.42 % | every corner | CI run |
