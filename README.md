@@ -46,9 +46,8 @@ are met.
 
 Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
 `bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
-`doc/accuracy.md`) at commit 39509f7. That run was read from its run folders before its last bench
-(dnl_worst, then one run of four pairs) had finished; dnl_worst was then split into two runs of two pairs,
-run at tt with `signoff sim` at 1645ee3. Every row that misses is on `signoff/pending`.
+`doc/accuracy.md`) at commit 39509f7, verdict SIGNOFF OPEN. dnl_worst was then split into two runs of two
+pairs, run at tt with `signoff sim` at 1645ee3. Every row that misses is on `signoff/pending`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
@@ -96,9 +95,10 @@ ss_hot the dump of Cy in C does not settle (`dac-dump-settling-ss.md`); an A-sid
 differ, mostly in what reaches Cy (`unit-receive-transfer.md`), which sets dnl_worst; and a word reads
 differently after a word than after a null (`dac-idle-memory.md`), which sets dnl and settle at tt.
 
-The CI run at 39509f7 started at 17:40 and had run every bench but the four-pair dnl_worst 95 minutes
-later; that dnl_worst started about 80 minutes in and would have set the end past 120 minutes, which is
-why it now runs as two runs of two pairs. The wall minutes of each ngspice run, from its run folder (the
+The CI run at 39509f7 gave SIGNOFF OPEN in 126 minutes (`time bash .ci/run`: 786 CPU-minutes). Every
+bench but the four-pair dnl_worst had run 95 minutes in; that dnl_worst started about 80 minutes in and
+set the end (its ss_cold run alone took about 50 minutes), which is why it now runs as two runs of two
+pairs. At 786 CPU-minutes the run cannot end much before 100 minutes on 8 cores, over the 90-minute aim. The wall minutes of each ngspice run, from its run folder (the
 run shared the machine with up to ten other simulations for its first 15 minutes, with about nine later):
 
 | bench | frames a run | runs | minutes, summed | longest run, minutes |
