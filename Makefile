@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases tests signoff test sim code accuracy crossings stability-blocks lock clean
+.PHONY: all rtl seq-cases seq-reset seq-flow tests signoff test sim code accuracy crossings stability-blocks lock clean
 
 all: rtl
 
@@ -25,6 +25,20 @@ seq-cases: build/seq/cases.vvp
 build/seq/cases.vvp: $(RTL) benches/seq_cases.sv
 	@mkdir -p $(@D)
 	@iverilog -g2012 -o $@ $^
+
+# sequencer reset test (project row sequencer_reset): the RTL and its Yosys netlist side by side
+seq-reset: build/seq/reset.vvp
+	@vvp -n $< | grep -E '^(FAIL|FATAL|samples = |unknown_outputs = )'
+build/seq/gates.v: $(RTL)
+	@mkdir -p $(@D)
+	@yosys -q -p "read_slang $< --top maecid_seq; synth -top maecid_seq -flatten; dffunmap; \
+		rename maecid_seq maecid_seq_gates; write_verilog -noattr $@"
+build/seq/reset.vvp: $(RTL) build/seq/gates.v benches/seq_reset.sv
+	@iverilog -g2012 -o $@ $^
+
+# the sequencer through the kit's stock OpenROAD flow (rows flow_*), about 4 minutes
+seq-flow:
+	@flow/seq_flow.sh
 
 # tests of the project's own measurement code
 tests:

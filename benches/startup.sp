@@ -42,27 +42,29 @@ let copy = 0
 
 * settle: from the supply's 90 % point to the last sample outside the 5 % band, clamped at zero
 * relational operators are written gt/lt, since > and < redirect output in control lines
+* a copy that never starts is given the whole run after its supply's 90 % point, which fails its row
 foreach ramp slow fast
   let current = i(vota1_$ramp)
   let current_final = current[last]
-  if current_final lt 1e-6
-    echo "startup: the $ramp copy never started"
-    let failed = 1
-  end
-  let tail = time gt (time[last] - 20e-6)
-  if vecmax(tail * abs(current - current_final)) gt 0.01 * abs(current_final)
-    echo "startup: the $ramp copy is still moving at the end of the run"
-    let failed = 1
-  end
   let above = v(supply_$ramp) gt 0.9 * supply
-  let outside = abs(current - current_final) gt 0.05 * abs(current_final)
   if vecmax(above) lt 0.5
     echo "startup: the $ramp supply never reached 90 %"
     let failed = 1
   end
   let supply_time = vecmin(time + 1 * (1 - above))
-  let exit_time = vecmax(time * outside)
-  let settle[copy] = (exit_time - supply_time) * 1e6
+  if current_final lt 1e-6
+    echo "startup: the $ramp copy never started"
+    let settle[copy] = (time[last] - supply_time) * 1e6
+  else
+    let tail = time gt (time[last] - 20e-6)
+    if vecmax(tail * abs(current - current_final)) gt 0.01 * abs(current_final)
+      echo "startup: the $ramp copy is still moving at the end of the run"
+      let failed = 1
+    end
+    let outside = abs(current - current_final) gt 0.05 * abs(current_final)
+    let exit_time = vecmax(time * outside)
+    let settle[copy] = (exit_time - supply_time) * 1e6
+  end
   let final[copy] = current_final * 1e6
   let peak[copy] = vecmax(current) * 1e6
   let copy = copy + 1
