@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases tests signoff test sim code accuracy crossings stability-blocks lock clean
+.PHONY: all rtl layout seq-cases tests signoff test sim code accuracy crossings stability-blocks lock clean
 
 all: rtl
 
@@ -18,6 +18,17 @@ rtl: $(VVP)
 $(VVP): $(RTL) rtl/maecid_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# the drawn core, and its schematic for lvs: the schematic core less its wire-load estimates, which
+# the extraction replaces, with C1..C4 at their drawn value
+PYTHON_EXE ?= python3
+layout: build/gds/ucg_core.gds build/layout/ucg_core.spice
+build/gds/ucg_core.gds: layout/ucg_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+build/layout/ucg_core.spice: spice/ucg_core.spice
+	@mkdir -p $(@D)
+	sed -e '/^cw_/d' -e '/^\* wire load/d' -e '/^+ scale1=1/d' -e 's/{73u\*sqrt(scale[1-4])}/73u/g' $< > $@
 
 # sequencer timing cases (project row sequencer_cases)
 seq-cases: build/seq/cases.vvp

@@ -1,4 +1,5 @@
 * unit benches: unit charges of C1..C4 through the integrator; the including deck sets scale1..scale4
+* and places the core
 .include spice/ucg_core.spice
 .include spice/integrator.spice
 .include spice/ladder.spice
@@ -21,10 +22,7 @@ xladder vref vcm vcm_h vcm_g vs_hi vs_lo 0 ladder
 xbias ib1 ib2 ibi ibh vdd 0 bias
 xhold_load ibh ibh 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
-* circuit under test
-xcore a b o1 o2 s vcm_g vs_hi vs_lo ib1 ib2
-+ ha ha_b hb hb_b n1 n1_b n2 n2_b n3 n3_b n4 n4_b f1 f1_b f2 f2_b f3 f3_b f4 f4_b t t_b ch ch_b
-+ su su_b sd sd_b sr sr_b vdd 0 ucg_core scale1={scale1} scale2={scale2} scale3={scale3} scale4={scale4}
+* circuit under test: the including deck places xcore
 xint s a b vint vcm ibi i i_b d d_b ir ir_b vdd 0 integrator
 
 * copy of cy on a 1 V ramp: its current gives cy at this corner, for the charges in fC
