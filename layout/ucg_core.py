@@ -286,11 +286,24 @@ def moved(x, y, to):
 
 
 SHIELD = "vss"
-device_nets = sorted(pins)
-plate_nets = ["o1", "o2", "ccm1", "ccm2", "far1", "far3", "far2", "far4", "near1", "near3", "near2",
-              "near4"]
-lower = [n for n in device_nets if n not in plate_nets + ["a", "b", SHIELD]]
-channel = lower + plate_nets + [SHIELD, "a", "b", SHIELD]
+SIDE_NETS = {"a": "b", "o1": "o2", "p1": "p2", "ib1": "ib2", "ccm1": "ccm2", "ha": "hb", "ha_b": "hb_b",
+             "n1": "n3", "n1_b": "n3_b", "n2": "n4", "n2_b": "n4_b", "f1": "f3", "f1_b": "f3_b",
+             "f2": "f4", "f2_b": "f4_b", "far1": "far3", "far2": "far4", "near1": "near3",
+             "near2": "near4"}
+
+
+def track_of(net):
+    """The a-side net and its b-side image share a track, which keeps their neighbours mirrored."""
+    if net.startswith("ota1_"):
+        return (net, "ota2_" + net[5:])
+    return (net, SIDE_NETS[net]) if net in SIDE_NETS else (net,)
+
+
+# the nets that carry the units run lowest, so that their risers from the switches stay short
+lowest = ["a", "o1", "ccm1", "far1", "far2", "near1", "near2", "s", "p1"]
+rest = [n for n in sorted(pins) if n not in lowest + [SHIELD] and n not in SIDE_NETS.values()
+        and not n.startswith("ota2_")]
+channel = [(SHIELD,), ("a", "b"), (SHIELD,)] + [track_of(n) for n in lowest[1:] + rest]
 channel_top = CHANNEL_BOTTOM + TRACK_PITCH * len(channel)
 CAPS_Y = channel_top + 8.0
 
@@ -323,11 +336,17 @@ for x in (XC + column - 2.0, XC - column + 2.0):
 
 
 def route(order):
-    """Each net runs on its own metal3 track; pins rise on metal2 (devices) or drop on metal4 (plates).
-    A net listed twice gets a second track, strapped to the first at both ends."""
+    """Each track carries one net, or an a-side net and its b-side image; pins rise on metal2 (devices)
+    or drop on metal4 (plates). A net listed twice gets a second track, strapped to the first at both
+    ends."""
     tracks = {}
-    for index, net in enumerate(order):
-        tracks.setdefault(net, []).append(CHANNEL_BOTTOM + TRACK_PITCH * index)
+    for index, nets in enumerate(order):
+        for net in nets:
+            tracks.setdefault(net, []).append(CHANNEL_BOTTOM + TRACK_PITCH * index)
+    assert set(tracks) == set(pins), set(tracks) ^ set(pins)
+    for nets in order:
+        if len(nets) == 2:
+            assert max(p[0] for p in pins[nets[0]]) + 2 < min(p[0] for p in pins[nets[1]]), nets
     left = min(p[0] for points in pins.values() for p in points) - 3.0
     right = max(p[0] for points in pins.values() for p in points) + 3.0
     for net, points in pins.items():
@@ -371,3 +390,14 @@ for cell in list(layout.each_cell()):
 
 layout.write(sys.argv[1])
 print(f"ucg_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(channel)} tracks")
+
+# picture for the datasheet
+if len(sys.argv) > 2:
+    view = pya.LayoutView()
+    view.load_layout(sys.argv[1])
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
+                                       "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 1200, 260)
