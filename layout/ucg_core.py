@@ -24,6 +24,7 @@ FINGER = 15.0
 TAP_Y = -FINGER - 2.2
 TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.3
+WIDE_PITCH = 2.0
 CHANNEL_BOTTOM = 3.0
 RISER = 0.3
 GAP = 1.6
@@ -138,8 +139,8 @@ OTA = [
     ("pmos", "cascode_p_mirror", 64.5, 0.7, 6, "mirror", "bias_pcascode", "mirror_source", "vdd"),
     ("pmos", "cascode_p_out", 64.5, 0.7, 6, "out", "bias_pcascode", "out_source", "vdd"),
     ("pmos", "tail", 200, 2, 20, "tail", "bias_tail", "vdd", "vdd"),
-    ("pmos", "input_plus", 600, 0.4, 20, "drain_plus", "inp", "tail", "tail"),
     ("pmos", "input_minus", 600, 0.4, 20, "drain_minus", "inn", "tail", "tail"),
+    ("pmos", "input_plus", 600, 0.4, 20, "drain_plus", "inp", "tail", "tail"),
     ("pmos", "shift_diode", 1.5, 0.6, 1, "shift", "shift", "tail", "tail"),
     ("pmos", "shield_plus", 80, 0.4, 4, "fold_mirror", "shift", "drain_plus", "tail"),
     ("pmos", "shield_minus", 80, 0.4, 4, "fold_out", "shift", "drain_minus", "tail"),
@@ -207,15 +208,20 @@ def side(index):
     switches += dummy_devices(f"n{first}_near{first}", near[0], f"n{first}", f"n{first}_b", 8, 20)
     if index == 2:
         switches += dummy_devices("t3_near3", "near3", "t", "t_b", 8, 20)
-    return devices + switches
+    return switches, devices
 
 
-def draw_row(devices, origin, mirror):
-    """Places nmos, pmos on the tail and pmos on vdd outward from origin, each group behind its own
-    tap; a device named skip_* only keeps its place."""
-    groups = [[d for d in devices if d[0] == "nmos"],
-              [d for d in devices if d[0] == "pmos" and d[8] != "vdd"],
-              [d for d in devices if d[0] == "pmos" and d[8] == "vdd"]]
+def groups_of(switches, ota):
+    """Outward from the axis: the switches' nmos and pmos, then the amplifier's pmos on its tail, its
+    pmos on vdd and its nmos."""
+    return [[d for d in switches if d[0] == "nmos"], [d for d in switches if d[0] == "pmos"],
+            [d for d in ota if d[0] == "pmos" and d[8] != "vdd"],
+            [d for d in ota if d[0] == "pmos" and d[8] == "vdd"], [d for d in ota if d[0] == "nmos"]]
+
+
+def draw_row(groups, origin, mirror):
+    """Places groups of devices outward from origin, each over its own tap strip; a device named
+    skip_* only keeps its place."""
     step = -1 if mirror else 1
     x = origin
     for group in [g for g in groups if g]:
@@ -243,14 +249,15 @@ def skipped(devices):
 
 
 # placement: a side to the left of the axis, b side its mirror image, the s dummy on the axis
-a_devices = side(1) + skipped(dummy_devices("t3_near3", "near3", "t", "t_b", 8, 20))
-b_devices = side(2)
+a_switches, a_ota = side(1)
+b_switches, b_ota = side(2)
+a_switches += skipped(dummy_devices("t3_near3", "near3", "t", "t_b", 8, 20))
 axis_devices = dummy_devices("t_s", "s", "t", "t_b", 32, 80)
 
-axis_end = draw_row(axis_devices, 0.0, False)
+axis_end = draw_row(groups_of(axis_devices, []), 0.0, False)
 XC = axis_end / 2
-a_end = draw_row(a_devices, 0.0, True)
-b_end = draw_row(b_devices, axis_end, False)
+a_end = draw_row(groups_of(a_switches, a_ota), 0.0, True)
+b_end = draw_row(groups_of(b_switches, b_ota), axis_end, False)
 box("thick_oxide", a_end, TAP_Y - 2.0, b_end, DEVICE_TOP + 1.5)
 
 
@@ -304,7 +311,20 @@ lowest = ["a", "o1", "ccm1", "far1", "far2", "near1", "near2", "s", "p1"]
 rest = [n for n in sorted(pins) if n not in lowest + [SHIELD] and n not in SIDE_NETS.values()
         and not n.startswith("ota2_")]
 channel = [(SHIELD,), ("a", "b"), (SHIELD,)] + [track_of(n) for n in lowest[1:] + rest]
-channel_top = CHANNEL_BOTTOM + TRACK_PITCH * len(channel)
+
+
+def track_heights(order):
+    """Tracks of the nets that carry the units lie at a wider pitch, against their coupling."""
+    heights, y = [], CHANNEL_BOTTOM
+    for index, nets in enumerate(order):
+        wide = index < len(lowest) + 2
+        y += WIDE_PITCH / 2 if wide else TRACK_PITCH / 2
+        heights.append(y)
+        y += WIDE_PITCH / 2 if wide else TRACK_PITCH / 2
+    return heights
+
+
+channel_top = track_heights(channel)[-1] + TRACK_PITCH
 CAPS_Y = channel_top + 8.0
 
 C = 73.0
@@ -318,12 +338,13 @@ c2_x = cc_x - SPACE - C
 c1_x = c2_x - SPACE - C
 mirror_x = lambda x, width: 2 * XC - x - width  # noqa: E731
 
-mim(c1_x, CAPS_Y, C, "far1", "near1", 8.0, 3.0)
-mim(c2_x, CAPS_Y, C, "far2", "near2", 8.0, 3.0)
-mim(mirror_x(c1_x, C), CAPS_Y, C, "far3", "near3", C - 8.0, C - 3.0, True)
-mim(mirror_x(c2_x, C), CAPS_Y, C, "far4", "near4", C - 8.0, C - 3.0, True)
-mim(cc_x, CAPS_Y, CC, "ccm1", "o1", 8.0, 3.0)
-mim(mirror_x(cc_x, CC), CAPS_Y, CC, "ccm2", "o2", CC - 8.0, CC - 3.0, True)
+# plates connect on the side towards the axis, where the switches are
+mim(c1_x, CAPS_Y, C, "far1", "near1", C - 8.0, C - 3.0)
+mim(c2_x, CAPS_Y, C, "far2", "near2", C - 8.0, C - 3.0)
+mim(mirror_x(c1_x, C), CAPS_Y, C, "far3", "near3", 8.0, 3.0, True)
+mim(mirror_x(c2_x, C), CAPS_Y, C, "far4", "near4", 8.0, 3.0, True)
+mim(cc_x, CAPS_Y, CC, "ccm1", "o1", CC - 8.0, CC - 3.0)
+mim(mirror_x(cc_x, CC), CAPS_Y, CC, "ccm2", "o2", 8.0, 3.0, True)
 
 # cx halves, anti-parallel and stacked on the axis: each plate of a reaches down left of it, of b right
 cx_x = XC - CX / 2
@@ -340,9 +361,9 @@ def route(order):
     or drop on metal4 (plates). A net listed twice gets a second track, strapped to the first at both
     ends."""
     tracks = {}
-    for index, nets in enumerate(order):
+    for nets, y in zip(order, track_heights(order)):
         for net in nets:
-            tracks.setdefault(net, []).append(CHANNEL_BOTTOM + TRACK_PITCH * index)
+            tracks.setdefault(net, []).append(y)
     assert set(tracks) == set(pins), set(tracks) ^ set(pins)
     for nets in order:
         if len(nets) == 2:
