@@ -28,6 +28,7 @@ WIDE_PITCH = 2.0
 CHANNEL_BOTTOM = 3.0
 RISER = 0.3
 GAP = 1.6
+GATE_OFFSET = 2.0
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -80,7 +81,7 @@ def pin(net, x, y, level):
 
 def mos(kind, x, width, length, fingers, strips, gate, mirror=False, draw=True):
     """A device with its active's top edge on DEVICE_TOP; x is its left end as drawn, or its right end
-    when mirrored. strips holds the net of each diffusion strip, from the left as drawn."""
+    when mirrored. strips holds the net of each diffusion strip, counted from x."""
     finger = width / fingers
     cell, trans = pcell(kind, {"w": f"{width:.4g}u", "l": f"{length:.4g}u", "ng": fingers},
                         x, DEVICE_TOP - finger, mirror, draw)
@@ -92,12 +93,13 @@ def mos(kind, x, width, length, fingers, strips, gate, mirror=False, draw=True):
     side = -1 if mirror else 1
     end = metal[-1].right if not mirror else metal[0].left
     start = gates[0].left if not mirror else gates[-1].right
-    contact = end + side * 0.75
+    # the gate's riser keeps clear of the strips' risers, since a gate edge swings the full supply
+    contact = end + side * GATE_OFFSET
     if not draw:
         return abs(contact - x) + 0.5, finger
 
     # source and drain onto metal2
-    for strip, net in zip(metal, strips):
+    for strip, net in zip(metal if not mirror else metal[::-1], strips):
         cx = strip.center().x
         box("metal1", cx - 0.145, DEVICE_TOP - 0.55, cx + 0.145, DEVICE_TOP - 0.15)
         square("via1", cx, DEVICE_TOP - 0.35, 0.19)
