@@ -345,6 +345,8 @@ mim(c1_x, CAPS_Y, C, "far1", "near1", C - 8.0, C - 3.0)
 mim(c2_x, CAPS_Y, C, "far2", "near2", C - 8.0, C - 3.0)
 mim(mirror_x(c1_x, C), CAPS_Y, C, "far3", "near3", 8.0, 3.0, True)
 mim(mirror_x(c2_x, C), CAPS_Y, C, "far4", "near4", 8.0, 3.0, True)
+mim(c1_x - SPACE - C, CAPS_Y, C, "vss", "vss", C - 8.0, C - 3.0)
+mim(mirror_x(c1_x - SPACE - C, C), CAPS_Y, C, "vss", "vss", 8.0, 3.0, True)
 mim(cc_x, CAPS_Y, CC, "ccm1", "o1", CC - 8.0, CC - 3.0)
 mim(mirror_x(cc_x, CC), CAPS_Y, CC, "ccm2", "o2", 8.0, 3.0, True)
 

@@ -26,6 +26,8 @@ xc1 far1 near1 cap_cmim w={73u*sqrt(scale1)} l={73u*sqrt(scale1)}   ; 8 pF: chai
 xc2 far2 near2 cap_cmim w={73u*sqrt(scale2)} l={73u*sqrt(scale2)}
 xc3 far3 near3 cap_cmim w={73u*sqrt(scale3)} l={73u*sqrt(scale3)}
 xc4 far4 near4 cap_cmim w={73u*sqrt(scale4)} l={73u*sqrt(scale4)}
+xcd1 vss vss cap_cmim w=73u l=73u   ; row-end dummies, both plates on vss: etch and density alike for C1..C4
+xcd2 vss vss cap_cmim w=73u l=73u
 
 * chain-middle compensation: the middle of each chain (far1-near2, far3-near4) carries about 0.13 pF of
 * bottom plate and junctions, whose charge the o-side capacitor of the chain must also carry, so each
