@@ -42,7 +42,7 @@ tests:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(LOCKED); do signoff run $$config || status=1; done; exit $$status
 
 test: tests signoff

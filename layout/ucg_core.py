@@ -232,7 +232,10 @@ def draw_row(groups, origin, mirror):
         x += step * 3.0
         for kind, name, width, length, fingers, drain, gate, source, _ in group:
             fingers = max(fingers, math.ceil(width / FINGER - 1e-9))
-            while abs(width / fingers * 200 - round(width / fingers * 200)) > 1e-6:
+            # a switch gets an odd number of fingers, so that its two sides carry equal junctions
+            odd = not name.startswith("ota") and drain != source
+            while abs(width / fingers * 200 - round(width / fingers * 200)) > 1e-6 or \
+                    (odd and fingers % 2 == 0):
                 fingers += 1
             strips = [drain if i % 2 == 0 else source for i in range(fingers + 1)]
             span, _ = mos(f"{kind}HV", x, width, length, fingers, strips, gate, mirror,

@@ -148,7 +148,8 @@ the real blocks in each switched configuration (about 19 minutes a corner).
 | `rtl/` | the sequencer `maecid_seq.sv` and its d_cosim shell |
 | `benches/` | one ngspice deck a row, their post scripts, `dac.py` (load schedules and a clock model of the sequencer), `seq_cases.sv` |
 | `tools/measure.py` | waveform measurements (DNL, unit spread, settling, drift, the ledger's fits), tested in `tests/` |
-| `signoff/` | `maecid.toml`, the locked `maecid.limits.toml`, `pending` |
+| `signoff/` | `maecid.toml`, the locked `maecid.limits.toml`, `pending`, and `ucg_core.toml` for the drawn core |
+| `layout/` | `ucg_core.py`, which draws the unit-charge generator core from the kit's PCells (`make layout`) |
 | `sweeps/` | runs kept out of the sign-off run: `code.toml` (`make code`), `accuracy.toml` and `accuracy.py`, `crossings.toml` and `crossings.py`, `stability.toml`, with `runs.py` which they share |
-| `doc/` | `design_review.rst` (the review table and the status of each fix), `datasheet.md`, and the generated `accuracy.md` and `crossings.md` |
+| `doc/` | `design_review.rst` (the review table and the status of each fix), `datasheet.md` with `ucg_core_layout.png`, and the generated `accuracy.md` and `crossings.md` |
 | `notes/` | one note a design failure met: symptom, cause, fix |

@@ -59,6 +59,24 @@ table names each run).
 | dnl at 255/256, 511/512, 767/768 | tt | 2.24 LSB (limit 0.5): not met |
 | unit charge | tt, unit bench | 16.01-16.35 fC at vs = 7.50 mV (LSB x Cy = 15.64 fC; vs sets the whole conversion's gain) |
 
+## Drawn core
+
+The unit-charge generator core is drawn from the kit's PCells by `layout/ucg_core.py` (`make layout`
+writes `build/gds/ucg_core.gds`) and signed off by `signoff/ucg_core.toml`. OTA1 with the A-side
+switches lies left of the axis and OTA2 with the B-side switches is its mirror image; C1, C2 and C4, C3
+stand in one row with a dummy at each end, and the two halves of Cx are stacked on the axis. Each net
+runs on its own metal3 track of one channel between the devices and the capacitors, and an A-side net
+shares its track with its B-side image.
+
+![ucg_core](ucg_core_layout.png)
+
+| parameter | value |
+|---|---|
+| size | 1290 x 165 um |
+| DRC (kit deck), LVS | clean, match |
+| wiring on a and b | 109 and 108 fF, of which 37 fF to OTA1's (OTA2's) tail |
+| unit spread, extracted core, unit bench | 1.47 % at tt (2.11 % on the schematic) |
+
 What is not met: convert and zero at the corners other than tt, zero's mismatch samples, dnl and its
 samples, dnl_worst, settle, the ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
 model, the sequencer's bench, reset test and flow, and the drawn core are not built.
