@@ -20,15 +20,19 @@ $(VVP): $(RTL) rtl/maecid_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # the drawn core, and its schematic for lvs: the schematic core less its wire-load estimates, which
-# the extraction replaces, with C1..C4 at their drawn value
+# the extraction replaces, with C1..C4 at their drawn value and the blocks it holds
 PYTHON_EXE ?= python3
 layout: build/gds/ucg_core.gds build/layout/ucg_core.spice
 build/gds/ucg_core.gds: layout/ucg_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
-build/layout/ucg_core.spice: spice/ucg_core.spice
+# the datasheet's picture of it
+doc/ucg_core_layout.png: layout/ucg_core.py
+	$(PYTHON_EXE) $< build/gds/ucg_core.gds $@
+build/layout/ucg_core.spice: spice/ucg_core.spice spice/ota_fc.spice spice/tg.spice spice/tg_dummy.spice
 	@mkdir -p $(@D)
 	sed -e '/^cw_/d' -e '/^\* wire load/d' -e '/^+ scale1=1/d' -e 's/{73u\*sqrt(scale[1-4])}/73u/g' $< > $@
+	cat $(wordlist 2,4,$^) >> $@
 
 # sequencer timing cases (project row sequencer_cases)
 seq-cases: build/seq/cases.vvp
