@@ -88,7 +88,8 @@ def mos(kind, x, width, length, fingers, strips, gate, mirror=False, draw=True):
     metal = sorted(shapes_of(cell, trans, "metal1"), key=lambda b: b.center().x)
     metal = [b for b in metal if b.height() > 0.2]
     gates = sorted(shapes_of(cell, trans, "poly"), key=lambda b: b.center().x)
-    gates = [b for index, b in enumerate(gates) if index == 0 or abs(b.center().x - gates[index - 1].center().x) > 1e-6]
+    gates = [b for index, b in enumerate(gates)
+             if index == 0 or abs(b.center().x - gates[index - 1].center().x) > 1e-6]
     assert len(metal) == fingers + 1 and len(gates) == fingers, (kind, len(metal), len(gates))
     side = -1 if mirror else 1
     end = metal[-1].right if not mirror else metal[0].left
@@ -96,7 +97,7 @@ def mos(kind, x, width, length, fingers, strips, gate, mirror=False, draw=True):
     # the gate's riser keeps clear of the strips' risers, since a gate edge swings the full supply
     contact = end + side * GATE_OFFSET
     if not draw:
-        return abs(contact - x) + 0.5, finger
+        return abs(contact - x) + 0.5
 
     # source and drain onto metal2
     for strip, net in zip(metal if not mirror else metal[::-1], strips):
@@ -115,7 +116,7 @@ def mos(kind, x, width, length, fingers, strips, gate, mirror=False, draw=True):
     square("metal1", contact, (bar_bottom + bar_top) / 2, 0.36)
     square("via1", contact, (bar_bottom + bar_top) / 2, 0.19)
     pin(gate, contact, (bar_bottom + bar_top) / 2, 2)
-    return abs(contact - x) + 0.5, finger
+    return abs(contact - x) + 0.5
 
 
 def tap(kind, x1, x2, net):
@@ -238,7 +239,7 @@ def draw_row(groups, origin, mirror):
                     (odd and fingers % 2 == 0):
                 fingers += 1
             strips = [drain if i % 2 == 0 else source for i in range(fingers + 1)]
-            span, _ = mos(f"{kind}HV", x, width, length, fingers, strips, gate, mirror,
+            span = mos(f"{kind}HV", x, width, length, fingers, strips, gate, mirror,
                           not name.startswith("skip"))
             x = round(x + step * (span + GAP), 2)
         x += step * 1.0

@@ -65,7 +65,7 @@ pairs, run at tt with `signoff sim` at 1645ee3. Every row that misses is on `sig
 | droop | <= 0.5 LSB | met: 0.120 (tt), 0.132 (ss_hot, ss_cold), 0.166 LSB (ff_cold) | every corner, 110 C | CI run |
 | power | <= 10 mW | met: 7.35 mW | tt | CI run |
 | unit_skew | <= 0.1 % | missed: 3.00 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.27 % (ff_cold) | every corner | CI run |
-| unit_drawn | <= 0.1 % | no layout; schematic 2.12 (tt), 8.14 (ss_hot), 5.65 (ss_cold), 1.65 % (ff_cold) | every corner | CI run |
+| unit_drawn | <= 0.1 % | schematic 2.12 (tt), 8.14 (ss_hot), 5.65 (ss_cold), 1.65 % (ff_cold); drawn core 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold), not measured at ff_cold (`signoff/ucg_core.toml`) | every corner | CI run; signoff run, e8a94c2 |
 | pm_ota | >= 45 deg | met: 63.5-69.7 deg on copies of the switch networks; 42.5 deg at tt on the real blocks (`make stability-blocks`, `notes/stability-real-blocks.md`) | every corner | CI run |
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg (copies); 65.3 deg at tt on the real blocks | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg (copies); 68.6 deg at tt on the real blocks | every corner | as above |

@@ -63,7 +63,7 @@ table names each run).
 
 The unit-charge generator core is drawn from the kit's PCells by `layout/ucg_core.py` (`make layout`
 writes `build/gds/ucg_core.gds`) and signed off by `signoff/ucg_core.toml`. OTA1 with the A-side
-switches lies left of the axis and OTA2 with the B-side switches is its mirror image; C1, C2 and C4, C3
+switches lies left of the axis and OTA2 with the B-side switches is its mirror image. C1, C2 and C4, C3
 stand in one row with a dummy at each end, and the two halves of Cx are stacked on the axis. Each net
 runs on its own metal3 track of one channel between the devices and the capacitors, and an A-side net
 shares its track with its B-side image.
@@ -72,11 +72,16 @@ shares its track with its B-side image.
 
 | parameter | value |
 |---|---|
-| size | 1290 x 165 um |
+| size | 1157 x 165 um |
 | DRC (kit deck), LVS | clean, match |
-| wiring on a and b | 109 and 108 fF, of which 37 fF to OTA1's (OTA2's) tail |
-| unit spread, extracted core, unit bench | 1.47 % at tt (2.11 % on the schematic) |
+| wiring on a and b | 118 and 117 fF, of which 37 fF to the amplifier's tail |
+| unit spread, extracted core | 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold); not measured at ff_cold |
+
+The unit spread was measured by `signoff run signoff/ucg_core.toml` at e8a94c2; the schematic core reads
+2.11 % at tt. At ff_cold the B-side units carry a constant charge larger than half a unit, and the
+unit bench's post script stops there (`notes/unit-drawn-b-constant.md`).
 
 What is not met: convert and zero at the corners other than tt, zero's mismatch samples, dnl and its
 samples, dnl_worst, settle, the ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
-model, the sequencer's bench, reset test and flow, and the drawn core are not built.
+model and the sequencer's bench, reset test and flow are not built, and the DAC's rows still run the
+schematic core.
