@@ -12,5 +12,5 @@
   to 2.14 %, without those to vss or to the amplifiers' inner nodes alone it stayed above 4.2 %.
 - Fix: unit nets on the lowest tracks at a 2 um pitch, each A-side net on one track with its B-side image,
   mirrored devices take their strips from the mirrored end, and gate risers stand 2 um clear of the strips.
-  The drawn core reads 1.47 % at tt. What is left is the transfer (1.57 %, as on the schematic) and
+  The drawn core read 1.47 % at tt (7a9af5d). What is left is the transfer (1.57 %, as on the schematic) and
   received charges 1.5 % lower on the A side.
