@@ -59,9 +59,15 @@ seq-flow:
 tests:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole; the small ones run beside the DAC's and print when it ends
+SMALL := $(filter-out signoff/maecid.toml,$(LOCKED))
 signoff: rtl layout
-	@status=0; for config in $(LOCKED); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(SMALL); do signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run signoff/maecid.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SMALL); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test: tests signoff
 
