@@ -83,5 +83,5 @@ unit bench's post script stops there (`notes/unit-drawn-b-constant.md`).
 
 What is not met: convert and zero at the corners other than tt, zero's mismatch samples, dnl and its
 samples, dnl_worst, settle, the ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
-model and the sequencer's bench, reset test and flow are not built, and the DAC's rows still run the
-schematic core.
+model and the sequencer's bench around it are not built, and the DAC's rows still run the schematic
+core. The sequencer's reset test and its OpenROAD flow are met (`make seq-reset`, `make seq-flow`).
