@@ -73,8 +73,8 @@ pairs, run at tt with `signoff sim` at 1645ee3. Every row that misses is on `sig
 | powerup (project) | <= 50 mV | met: 8.5 (tt), 12.1 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
 | drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run |
 | sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, 1645ee3 |
-| sequencer_reset | 0 | met: 0 unknown outputs over 21024 samples (RTL and its Yosys netlist) | | `make seq-reset`, 254ae75 |
-| flow_violations, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | met: 0 violations, setup slack 28.03 ns, hold slack 0.178 ns (slow and fast, 5 % derate) | | `make seq-flow`, 254ae75 |
+| sequencer_reset | 0 | met: 0 unknown outputs over 21024 samples (RTL and its Yosys netlist) | | `make seq-reset`, 246a951 |
+| flow_violations, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | met: 0 violations, setup slack 28.03 ns, hold slack 0.178 ns (slow and fast, 5 % derate) | | `make seq-flow`, 246a951 |
 | inl, model_agreement, sequencer_bench | | not built yet | | |
 
 One conversion of code 300 at tt (`make code CODE=300`) gave 1.0892 V against 1.0859 V (+1.66 LSB, 4.7
