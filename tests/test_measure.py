@@ -15,6 +15,7 @@ from tools.measure import (  # noqa: E402
     code_errors_lsb,
     digit_residuals,
     frame_starts,
+    wiring_capacitance,
     dnl_lsb,
     drift_lsb,
     endpoint_lsb,
@@ -812,3 +813,25 @@ def test_frame_starts_passes_over_a_rest_state_before_the_first_frame():
     # four rest clocks with the control high, right before the first frame's Z
     control[(time >= 0.85e-6 + 8e-9) & (time < 1.25e-6 + 2e-9)] = 3.3
     assert frame_starts(time, control, 1.65, PERIOD, 50e-9) == pytest.approx(frames, abs=1e-12)
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_wiring_capacitance_sums_each_node_in_both_orders():
+    forward = wiring_capacitance(CASES / "core_extracted.spice", ["a", "b"])
+    backward = wiring_capacitance(CASES / "core_extracted.spice", ["b", "a"])
+    for totals in (forward, backward):
+        assert totals["a"] == pytest.approx(3.5e-15, rel=1e-9)
+        assert totals["b"] == pytest.approx(2.0e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", [
+    "core_extracted_garbled.spice",
+    "core_extracted_truncated.spice",
+    "core_extracted_no_b.spice",
+    "no_such_netlist.spice",
+])
+def test_wiring_capacitance_rejects(name):
+    with pytest.raises(MeasureError):
+        wiring_capacitance(CASES / name, ["a", "b"])

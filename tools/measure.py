@@ -371,3 +371,52 @@ def frame_starts(time, control, threshold, period, first_edge, circulations=4, l
                 raise MeasureError(f"frame from {start!r}: no T4 in the clock period from {expected!r}")
         starts.append(start)
     return starts
+
+
+_CAPACITOR = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _capacitance(token, path, line):
+    """A capacitor's value: a plain number or one with a SPICE scale letter (f, p, n, u, m)."""
+    scale = 1.0
+    if token and token[-1].lower() in _SPICE_SCALE and _NUMBER.fullmatch(token[:-1]):
+        token, scale = token[:-1], _SPICE_SCALE[token[-1].lower()]
+    value = _number(token, path, line) * scale
+    if value < 0:
+        raise MeasureError(f"{path}: line {line} holds a negative capacitance")
+    return value
+
+
+def wiring_capacitance(path, nodes):
+    """Total capacitance of the C elements on each node of an extracted netlist, in farads.
+
+    A capacitor between two of the nodes counts on both. Every C line must read name, node, node,
+    value; the netlist must end its subcircuit, and each node must carry some capacitance.
+    """
+    text = Path(path).read_text(errors="replace") if Path(path).exists() else None
+    if text is None:
+        raise MeasureError(f"{path}: no such netlist")
+    totals = {node: 0.0 for node in nodes}
+    found = {node: 0 for node in nodes}
+    ended = False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if line.lower().startswith(".ends"):
+            ended = True
+        if not line or line[0] in "*+." or line[0].lower() != "c":
+            continue
+        match = _CAPACITOR.match(line)
+        if not match:
+            raise MeasureError(f"{path}: line {number} is not a two-node capacitor: {line!r}")
+        value = _capacitance(match.group(4), path, number)
+        for node in {match.group(2), match.group(3)}:
+            if node in totals:
+                totals[node] += value
+                found[node] += 1
+    if not ended:
+        raise MeasureError(f"{path}: the subcircuit does not end (.ends missing)")
+    empty = [node for node in nodes if not found[node]]
+    if empty:
+        raise MeasureError(f"{path}: no capacitor on {', '.join(empty)}")
+    return totals
