@@ -71,7 +71,7 @@
   | 1e-3, 1e-17 (the sign-off run's) | +2.2365, -0.8478, -1.1727 | 1866 |
   | 1e-3, 1e-16 | +2.2833, -1.1034, -1.3592 | 1604 |
   | 1e-4, 1e-16 | +2.2453, -1.0027, -1.1707 | 3029 |
-  | 1e-4, 1e-17 | +2.2877, -1.0374, -1.2061 | |
+  | 1e-4, 1e-17 | +2.2877, -1.0374, -1.2061 | 3482 |
 
 - Fix: none kept. chgtol 1e-16 saves 14-28 % of the CPU but moves dnl 511/512 by 0.26 LSB and zero by
   0.29 LSB against chgtol 1e-17 at the same reltol, far outside the 0.05 LSB that a change of tolerance
