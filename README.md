@@ -66,6 +66,7 @@ pairs, run at tt with `signoff sim` at 1645ee3. Every row that misses is on `sig
 | power | <= 10 mW | met: 7.35 mW | tt | CI run |
 | unit_skew | <= 0.1 % | missed: 3.00 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.27 % (ff_cold) | every corner | CI run |
 | unit_drawn | <= 0.1 % | schematic 2.12 (tt), 8.14 (ss_hot), 5.65 (ss_cold), 1.65 % (ff_cold); drawn core 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold), not measured at ff_cold (`signoff/ucg_core.toml`) | every corner | CI run; signoff run, e8a94c2 |
+| ab_balance (project) | <= 2 fF | met: 1.51 fF (a 118.17 fF, b 116.65 fF of extracted wiring) | extracted core | `signoff run signoff/ucg_core.toml`, 2ead8f9 |
 | pm_ota | >= 45 deg | met: 63.5-69.7 deg on copies of the switch networks; 42.5 deg at tt on the real blocks (`make stability-blocks`, `notes/stability-real-blocks.md`) | every corner | CI run |
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg (copies); 65.3 deg at tt on the real blocks | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg (copies); 68.6 deg at tt on the real blocks | every corner | as above |

@@ -75,6 +75,7 @@ shares its track with its B-side image.
 | size | 1157 x 165 um |
 | DRC (kit deck), LVS | clean, match |
 | wiring on a and b | 118 and 117 fF, of which 37 fF to the amplifier's tail |
+| wiring imbalance, a against b | 1.51 fF (limit 2 fF, 0.05 % of 2 Cx) |
 | unit spread, extracted core | 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold); not measured at ff_cold |
 
 The unit spread was measured by `signoff run signoff/ucg_core.toml` at e8a94c2; the schematic core reads
