@@ -9,7 +9,7 @@ LOCKED := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/maecid_seq.sv
 VVP := build/rtl/maecid_seq.vvp
 
-.PHONY: all rtl seq-cases seq-reset seq-flow tests signoff test sim code accuracy crossings stability-blocks lock clean
+.PHONY: all rtl seq-cases seq-reset seq-flow tests signoff test sim code accuracy crossings stability-blocks model lock clean
 
 all: rtl
 
@@ -73,6 +73,14 @@ crossings: rtl
 # every amplifier's loop on the real blocks, at one corner: make stability-blocks CORNER=tt
 stability-blocks:
 	signoff sim sweeps/stability.toml stability_blocks --corner $(CORNER) --samples 0 --out build/stability_blocks_$(CORNER)
+
+# the real-number model fitted from the unit, amp2_loops and ledger runs at one corner, over every code, about
+# 15 CPU-minutes: make model CORNER=tt. CONVERT=DIR compares it with a finished convert run of signoff sim at
+# that corner, CONVERT=run adds that run (about 25 CPU-minutes); MODEL_JOBS=1 runs one block at a time
+CONVERT ?=
+MODEL_JOBS ?= 2
+model: rtl
+	MODEL_CONVERT=$(CONVERT) MODEL_JOBS=$(MODEL_JOBS) signoff sim sweeps/model.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER) -j 1
 
 # refresh the committed copy of the locked limits (never run by CI)
 lock:

@@ -140,6 +140,48 @@ shortest bench at the crossings of the supply, temperature and process ranges th
 covers and writes `doc/crossings.md`; `make stability-blocks CORNER=tt` reads every amplifier's loop on
 the real blocks in each switched configuration (about 19 minutes a corner).
 
+## Model
+
+`model/maecid_model.sv` is a real-number model of the frame. It is stepped by the sequencer's own controls
+(ctl[30:0] and vref in, vout out), so that the Booth digits, the order of the phases and the null frames
+are those of `rtl/maecid_seq.sv`. At each control edge that it recognises it applies one equation:
+
+| event | controls | equation |
+|---|---|---|
+| Z | ir and t closed together | Q = 0 |
+| C, T4 | ch closes | Q <- 4 (1 - eps) s Q + q_c |
+| U1 | su or sd closes | the sign; ha and hb say which sides take a unit |
+| U2 | sr closes again | even digits receive on C1 and C3, odd ones on C2 and C4 |
+| Td | t closes after U2 | Q <- Q + s sum Q_R (vref / 2 V)(1 + e_k) + q_u |
+| H | wt0, wt1, nt0 or nt1 closes | that capacitor takes VINT = V0 + Q / Cy |
+| hold | fw1, fn1, pr | VOUT = 0.75 vref + VINT_W - VINT_N + V_hold, or 0.25 vref in the preset |
+
+s = 1 - exp(-t/tau) is the fraction of a transfer that settles in its t = 89 ns. A refresh, that is a word
+whose digits equal the held word's, or any null after the first, moves the held value 1/K of the way to the
+new conversion; a load of another code replaces it.
+
+`model/fit.py` takes the parameters from block runs of `signoff/maecid.toml` at one corner:
+
+| parameter | from | how |
+|---|---|---|
+| Cy, Q_R, e_1..e_4 | unit (q1_fc..q4_fc, cy_pf) | Q_R the mean of the four unit charges, e_k each against it |
+| tau | amp2_loops (settle_error_ppm) | error 90 ns after a 1 V step = exp(-90 ns / tau) |
+| eps, q_c | ledger (VINT at the end of every phase) | circulation fit of the null and word frames; the ledger's radix error less the model's own settling |
+| q_u | ledger | mean digit step of the null frame |
+| V0 | ledger | VINT at the end of Z in the null frame |
+| V_hold | none yet | 0; no block run gives the hold buffer's offset alone |
+| K | none | 64, a design choice; the circuit does not average yet |
+
+The ledger also gives the four unit errors from its word's digits (ledger_e1_pct..ledger_e4_pct), which
+are printed beside the unit bench's for comparison and are not used. The .noise estimate is not carried yet.
+
+`make model CORNER=tt` runs the model bench of `sweeps/model.toml`, which runs unit, amp2_loops and ledger
+at that corner (about 15 CPU-minutes), fits, converts all 1024 codes in Icarus and prints inl_max_lsb
+(endpoint INL, against the line through codes 0 and 1023) and inl_best_fit_lsb. `CONVERT=DIR` compares
+codes 0, 256, 512, 768 and 1023 with a finished convert run of `signoff sim` at the same corner and prints
+agree_max_lsb; `CONVERT=run` adds that run (about 25 CPU-minutes). The bench fails when a run or a fit
+fails. It is not part of the sign-off run, which has no time left for it.
+
 ## Layout of the project
 
 | path | contents |
@@ -147,8 +189,9 @@ the real blocks in each switched configuration (about 19 minutes a corner).
 | `spice/` | one block a file: `ota_fc`, `amp2`, `bias`, `tg`, `tg_dummy`, `lvlshift`, `driver`, `monitor`, `ladder`, `ucg_core`, `integrator`, `hold`, and the top `maecid` |
 | `rtl/` | the sequencer `maecid_seq.sv` and its d_cosim shell |
 | `benches/` | one ngspice deck a row, their post scripts, `dac.py` (load schedules and a clock model of the sequencer), `seq_cases.sv` |
+| `model/` | the real-number model `maecid_model.sv`, its fit `fit.py` and `model_codes.sv`, which converts every code through the sequencer and the model |
 | `tools/measure.py` | waveform measurements (DNL, unit spread, settling, drift, the ledger's fits), tested in `tests/` |
 | `signoff/` | `maecid.toml`, the locked `maecid.limits.toml`, `pending` |
-| `sweeps/` | runs kept out of the sign-off run: `code.toml` (`make code`), `accuracy.toml` and `accuracy.py`, `crossings.toml` and `crossings.py`, `stability.toml`, with `runs.py` which they share |
+| `sweeps/` | runs kept out of the sign-off run: `code.toml` (`make code`), `accuracy.toml` and `accuracy.py`, `crossings.toml` and `crossings.py`, `stability.toml`, `model.toml` (`make model`), with `runs.py` which they share |
 | `doc/` | `design_review.rst` (the review table and the status of each fix), `datasheet.md`, and the generated `accuracy.md` and `crossings.md` |
 | `notes/` | one note a design failure met: symptom, cause, fix |

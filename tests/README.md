@@ -1,6 +1,6 @@
 # tests
 
-`python3 -m pytest -q tests` from the project root checks tools/measure.py.
+`python3 -m pytest -q tests` from the project root checks tools/measure.py and the model's fit, model/fit.py.
 
 ## What is tested
 
@@ -32,6 +32,19 @@
   equal sums, unequal lengths, NaN and strings raise. The digit fit recovers a known unit and each
   digit's departure, keeps a zero digit's whole difference, follows the sign of the steps, picks the
   same worst in both orders, and raises for all-zero or fractional digits, unequal lengths and inf.
+- model/fit.py: the unit bench's charges (tests/cases/unit_post.log, unit errors +1, -1, +2 and -2 %)
+  and the transfer loop's step (tests/cases/loops_run.log, a 10 ns time constant both from the step and
+  from the crossover) read back to known values; a log cut short, a garbled number, nan, a figure printed
+  twice, a missing or empty file, a negative charge, a Cy far from 8 pF and a step error of 0, below 0 or
+  of the whole step must fail. A ledger written from the model's own equations, with the radix error, the
+  constant and the idle digit charge of either sign, gives back each of them, the empty level, the unit
+  and the four unit errors; a word with no circulation left must fail. Endpoint and best-fit INL: zero on
+  a straight line of any gain, a known bump of either sign at its code, a known bow; a missing code and a
+  falling line fail. The agreement's sign is checked, and the model's printout must fail when a code is
+  missing, cut off, garbled or nan.
+- The model in Icarus: with ideal parameters every code lands on 0.5 V + code x LSB within 1e-6 LSB; a
+  +1 % error on C1 moves code 0 by -2.56 LSB and code 1023 by +2.55 LSB and leaves code 512, while the
+  same error on C2 leaves code 0; a radix error of 1e-3 puts code 768 at (1 - 1e-3)^4 x 256 LSB above VCM.
 
 ## Known misses
 
