@@ -74,8 +74,8 @@ crossings: rtl
 stability-blocks:
 	signoff sim sweeps/stability.toml stability_blocks --corner $(CORNER) --samples 0 --out build/stability_blocks_$(CORNER)
 
-# the real-number model fitted from the unit, amp2_loops and ledger runs at one corner, over every code, about
-# 15 CPU-minutes: make model CORNER=tt. CONVERT=DIR compares it with a finished convert run of signoff sim at
+# the real-number model fitted from the unit, amp2 transfer and ledger runs at one corner, over every code, about
+# 8 CPU-minutes: make model CORNER=tt. CONVERT=DIR compares it with a finished convert run of signoff sim at
 # that corner, CONVERT=run adds that run (about 25 CPU-minutes); MODEL_JOBS=1 runs one block at a time
 CONVERT ?=
 MODEL_JOBS ?= 2

@@ -31,7 +31,9 @@ TRANSFER_TIME = 89e-9
 STEP_READ = 90e-9
 STEP_VOLTS = 1.0
 
-BLOCKS = ("unit", "amp2_loops", "ledger")
+BLOCKS = ("unit", "ledger")
+LOOPS_DECK = ROOT / "benches" / "amp2_loops.sp"
+CELL = "amp2"
 UNIT_FIGURES = ["q1_fc", "q2_fc", "q3_fc", "q4_fc", "cy_pf"]
 LOOP_FIGURES = ["fc_transfer_mhz", "settle_error_ppm"]
 LEDGER_FIGURES = [f"vint_{frame}_{phase}_v" for frame in ("null", "word") for phase in ledger.PHASES]
@@ -221,8 +223,41 @@ def simulate(benches, corner, folder, jobs):
 
 
 def block_log(folder, bench, corner):
-    run = Path(folder) / "spec" / bench / corner
-    return run / ("run.log" if bench == "amp2_loops" else "post.log")
+    return Path(folder) / "spec" / bench / corner / "post.log"
+
+
+def loops_deck(header, netlist):
+    """amp2_loops on the netlist that signoff gives the model bench: its own copy of the cell is dropped."""
+    lines = LOOPS_DECK.read_text().splitlines()
+    own = f".include spice/{CELL}.spice"
+    if own not in lines:
+        raise FitError(f"{LOOPS_DECK} no longer includes {own}")
+    deck = [f"* model: {CELL} loops and transfer step on the netlist under test", f".include {header}",
+            f".include {netlist}"]
+    for line in lines[1:]:
+        if line == own:
+            continue
+        if line.startswith(".include spice/"):
+            line = f".include {ROOT / line.split()[1]}"
+        deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def run_loops(folder):
+    """The transfer loop of amp2_loops with the cell under test; its log."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "loops.sp"
+    deck.write_text(loops_deck(header, netlist))
+    log = folder / "run.log"
+    with open(log, "w") as output:
+        ran = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    if ran.returncode != 0:
+        raise FitError(f"ngspice exited {ran.returncode} on {deck}; see {log}")
+    return log
 
 
 def main():
@@ -241,7 +276,7 @@ def main():
         benches = list(BLOCKS) + (["convert"] if convert == "run" else [])
         simulate(benches, corner, blocks, jobs)
         units = fit_units(read_figures(block_log(blocks, "unit", corner), UNIT_FIGURES))
-        settling = fit_settling(read_figures(block_log(blocks, "amp2_loops", corner), LOOP_FIGURES))
+        settling = fit_settling(read_figures(run_loops(Path(work) / "loops"), LOOP_FIGURES))
         frame = fit_ledger(read_figures(block_log(blocks, "ledger", corner), LEDGER_FIGURES), units["cy"],
                            settling["settle"])
         levels = run_model(model_defines(units, settling, frame), Path(work) / "model")

@@ -213,3 +213,27 @@ def test_model_radix_error_bends_the_line(tmp_path):
     # with eps each digit j weighs 4^j (1 - eps)^j, so v = 256 lands at (1 - eps)^4 x 256 units
     levels = fit.run_model(".EPS(1e-3)", tmp_path)
     assert (levels[768] - 1.5) / LSB == pytest.approx(256 * (1 - 1e-3) ** 4, abs=1e-6)
+
+
+# the transfer loop's deck
+
+def test_loops_deck_takes_the_cell_from_the_netlist(tmp_path, monkeypatch):
+    deck = fit.loops_deck("/run/header.spice", "/run/cells.spice").splitlines()
+    assert deck[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".include spice/amp2.spice" not in deck
+    assert not any(line.endswith("spice/amp2.spice") for line in deck)
+    assert f".include {ROOT / 'spice' / 'tg.spice'}" in deck
+    assert any(line.startswith("echo \"settle_error_ppm") for line in deck)
+    assert deck[-1] == ".end"
+    changed = tmp_path / "amp2_loops.sp"
+    changed.write_text(fit.LOOPS_DECK.read_text().replace(".include spice/amp2.spice", ".include spice/amp3.spice"))
+    monkeypatch.setattr(fit, "LOOPS_DECK", changed)
+    with pytest.raises(FitError):
+        fit.loops_deck("/run/header.spice", "/run/cells.spice")
+
+
+def test_loops_without_signoff_paths_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(FitError):
+        fit.run_loops(tmp_path)

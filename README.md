@@ -160,7 +160,9 @@ s = 1 - exp(-t/tau) is the fraction of a transfer that settles in its t = 89 ns.
 whose digits equal the held word's, or any null after the first, moves the held value 1/K of the way to the
 new conversion; a load of another code replaces it.
 
-`model/fit.py` takes the parameters from block runs of `signoff/maecid.toml` at one corner:
+`model/fit.py` takes the parameters from block runs at one corner. The amp2 transfer step of
+`benches/amp2_loops.sp` runs inside the model bench on the amp2 netlist that signoff gives it (the bench's
+cell); unit and ledger run through `signoff sim` on `signoff/maecid.toml` at the same corner.
 
 | parameter | from | how |
 |---|---|---|
@@ -175,8 +177,8 @@ new conversion; a load of another code replaces it.
 The ledger also gives the four unit errors from its word's digits (ledger_e1_pct..ledger_e4_pct), which
 are printed beside the unit bench's for comparison and are not used. The .noise estimate is not carried yet.
 
-`make model CORNER=tt` runs the model bench of `sweeps/model.toml`, which runs unit, amp2_loops and ledger
-at that corner (about 15 CPU-minutes), fits, converts all 1024 codes in Icarus and prints inl_max_lsb
+`make model CORNER=tt` runs the model bench of `sweeps/model.toml`, which runs unit, the transfer step and
+ledger at that corner (about 8 CPU-minutes at tt), fits, converts all 1024 codes in Icarus and prints inl_max_lsb
 (endpoint INL, against the line through codes 0 and 1023) and inl_best_fit_lsb. `CONVERT=DIR` compares
 codes 0, 256, 512, 768 and 1023 with a finished convert run of `signoff sim` at the same corner and prints
 agree_max_lsb; `CONVERT=run` adds that run (about 25 CPU-minutes). The bench fails when a run or a fit
