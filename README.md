@@ -73,7 +73,9 @@ pairs, run at tt with `signoff sim` at 1645ee3. Every row that misses is on `sig
 | powerup (project) | <= 50 mV | met: 8.5 (tt), 12.1 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
 | drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run |
 | sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, 1645ee3 |
-| inl, model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
+| inl | <= 1 LSB | missed: 3.16 LSB (endpoint, code 375; best-fit 2.92), model | tt | `make model CORNER=tt`, 5daa1b4 |
+| model_agreement | <= 0.5 LSB | missed: 29.2 LSB (code 1023) against the schematic's convert run, model (`notes/model-unit-gain.md`) | tt | `make model CORNER=tt CONVERT=build/convert_tt`, 5daa1b4 |
+| sequencer_bench, sequencer_reset, flow_* | | not built yet | | |
 
 One conversion of code 300 at tt (`make code CODE=300`) gave 1.0892 V against 1.0859 V (+1.66 LSB, 4.7
 minutes) on a clean clone at 5772b80; it has not been run since the changes below.
