@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -237,3 +238,12 @@ def test_loops_without_signoff_paths_fail(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(FitError):
         fit.run_loops(tmp_path)
+
+
+@needs_icarus
+def test_model_refresh_averages_and_load_replaces(tmp_path):
+    binary = tmp_path / "refresh.vvp"
+    sources = [ROOT / "rtl" / "maecid_seq.sv", ROOT / "model" / "maecid_model.sv", ROOT / "tests" / "model_refresh.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert "failures = 0" in ran.stdout.splitlines(), ran.stdout

@@ -45,6 +45,8 @@
 - The model in Icarus: with ideal parameters every code lands on 0.5 V + code x LSB within 1e-6 LSB; a
   +1 % error on C1 moves code 0 by -2.56 LSB and code 1023 by +2.55 LSB and leaves code 512, while the
   same error on C2 leaves code 0; a radix error of 1e-3 puts code 768 at (1 - 1e-3)^4 x 256 LSB above VCM.
+  tests/model_refresh.sv holds code 1023, raises vref by 10 % and checks that the first two refreshes move
+  the held word 1/K of the way to the new conversion, and that a load of code 0 replaces it.
 
 ## Known misses
 
