@@ -162,9 +162,9 @@ s = 1 - exp(-t/tau) is the fraction of a transfer that settles in its t = 89 ns.
 whose digits equal the held word's, or any null after the first, moves the held value 1/K of the way to the
 new conversion; a load of another code replaces it.
 
-`model/fit.py` takes the parameters from block runs at one corner. The amp2 transfer step of
-`benches/amp2_loops.sp` runs inside the model bench on the amp2 netlist that signoff gives it (the bench's
-cell); unit and ledger run through `signoff sim` on `signoff/maecid.toml` at the same corner.
+`model/fit.py` takes the parameters from block runs at one corner. `benches/amp2_loops.sp` runs inside the
+model bench on the amp2 netlist that signoff gives it (the bench's cell), and its transfer step gives tau;
+unit and ledger run through `signoff sim` on `signoff/maecid.toml` at the same corner.
 
 | parameter | from | how |
 |---|---|---|
