@@ -82,6 +82,17 @@ The unit spread was measured by `signoff run signoff/ucg_core.toml` at e8a94c2; 
 2.11 % at tt. At ff_cold the B-side units carry a constant charge larger than half a unit, and the
 unit bench's post script stops there (`notes/unit-drawn-b-constant.md`).
 
+## Model
+
+`model/maecid_model.sv` is a real-number model of the frame, stepped by the sequencer's own controls.
+`model/fit.py` fits its unit charges, radix error, constant charges, transfer time constant and offset
+from the unit, integrator-transfer and ledger benches at one corner (`make model CORNER=tt`). At tt it
+gives an endpoint INL of 3.16 LSB (best fit 2.92 LSB, limit 1 LSB), set by the spread of the four unit
+charges weighed 256 times in the first digit, and it lies 29.2 LSB from the schematic's convert run at
+code 1023 (`notes/model-unit-gain.md`). These are model figures from commit 5daa1b4, at tt only; the
+hold buffer's offset and gain and the .noise estimate are not in the model yet, and the model bench is
+run outside the sign-off run.
+
 What is not met: convert and zero at the corners other than tt, zero's mismatch samples, dnl and its
 samples, dnl_worst, settle, the ledger rows and the unit spread, for the reasons in the README and `signoff/pending`. The real-number
 model and the sequencer's bench around it are not built, and the DAC's rows still run the schematic
