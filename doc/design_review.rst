@@ -299,7 +299,10 @@ Null conversion (R11-R16)
      - high
      - Refreshes that average into the held value.
      - droop, model
-     - Not built yet.
+     - Open. An averaging capacitor shared with the free hold capacitor drifted 0.86-1.31 mV a pair of
+       refreshes at unchanged input: the charge the hold's own switches leave on g and m accumulates K
+       times, and the word's and the null's add in the series hold instead of cancelling
+       (notes/hold-average-accumulation.md). Not kept; the hold replaces at every refresh.
 
 Circuit that converts at tt (G1-G6)
 -----------------------------------
