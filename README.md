@@ -9,7 +9,7 @@ capacitors at once. A word is five radix-4 signed digits, converted in a 27-phas
 Whatever a frame adds independently of the code is cancelled by a null conversion: the sequencer also
 converts a word of all-zero digits, and the flip-around hold holds VCM + VINT(word) - VINT(null).
 
-Every block is transistors and nothing is drawn yet. The conversion meets its accuracy row at tt (5.7 LSB)
+Every block is transistors. The unit-charge generator core is drawn, DRC-clean and LVS-matched, and judged alone on its extraction; the DAC rows still run the schematic core. The conversion meets its accuracy row at tt (5.7 LSB)
 but not yet at the other corners, with mismatch, or in dnl and settling. The results table says which rows
 are met.
 
@@ -121,8 +121,9 @@ run shared the machine with up to ten other simulations for its first 15 minutes
 ## Running it
 
 Tools the project needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, the IHP SG13G2
-kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
-sign-off command. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy and pytest, KLayout's Python module
+(`$PYTHON_EXE`) for the drawn core, Yosys and the OpenROAD flow scripts (`$FLOW_HOME`) for the sequencer,
+and `signoff`, the project's sign-off command. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
 that everything that failed is on `signoff/pending`.
 
 One code converted at the typical corner, printing vout, its ideal value and the error in LSB (about
@@ -134,7 +135,9 @@ The tests (the measurement code's tests, then `signoff run`, whole, on each conf
 
     make test
 
-`.ci/run` installs what these use and runs `make test`. `make sim BENCH=NAME CORNER=tt` runs one bench of
+`.ci/run` installs what these use and runs `make test`. `make layout` draws the core into
+`build/gds/ucg_core.gds`; `make seq-reset` and `make seq-flow` run the sequencer's reset test and its
+OpenROAD flow (about 7 CPU-minutes), both also part of the sign-off run. `make sim BENCH=NAME CORNER=tt` runs one bench of
 `signoff/maecid.toml` while designing. `make lock` refreshes the committed copy of the locked limits;
 nothing that `make test` runs reads outside the project.
 
