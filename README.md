@@ -9,9 +9,10 @@ capacitors at once. A word is five radix-4 signed digits, converted in a 27-phas
 Whatever a frame adds independently of the code is cancelled by a null conversion: the sequencer also
 converts a word of all-zero digits, and the flip-around hold holds VCM + VINT(word) - VINT(null).
 
-Every block is transistors. The unit-charge generator core is drawn, DRC-clean and LVS-matched, and judged alone on its extraction; the DAC rows still run the schematic core. The conversion meets its accuracy row at tt (5.7 LSB)
-but not yet at the other corners, with mismatch, or in dnl and settling. The results table says which rows
-are met.
+Every block is transistors. The unit-charge generator core is drawn, DRC-clean and LVS-matched, and judged
+alone on its extraction; the DAC rows still run the schematic core. The conversion meets its accuracy row at
+tt (5.7 LSB) but not yet at the other corners, with mismatch, or in dnl and settling. The results table says
+which rows are met.
 
 ## Block diagram
 
