@@ -45,38 +45,39 @@ which rows are met.
 
 ## Results
 
-Every figure is the schematic's, with estimated wire loads; nothing is drawn or extracted yet. "CI run" is
-`bash .ci/run` on a clean clone with an empty HOME (`signoff run signoff/maecid.toml`, reltol 1e-3, see
-`doc/accuracy.md`) at commit 39509f7, verdict SIGNOFF OPEN. dnl_worst was then split into two runs of two
-pairs, run at tt with `signoff sim` at 1645ee3. Every row that misses is on `signoff/pending`.
+Every DAC figure is the schematic's, with estimated wire loads; the drawn core is judged alone on its
+extraction (`signoff/ucg_core.toml`), and inl and model_agreement are the model's. "CI run" is `bash .ci/run`
+on a clean clone with an empty HOME (`signoff run` on `signoff/maecid.toml` and `signoff/ucg_core.toml`,
+reltol 1e-3, see `doc/accuracy.md`) at commit cc7c2fd, verdict SIGNOFF OPEN for both. Every row that misses
+is on `signoff/pending`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
 | convert_typical | <= 8 LSB | met: 5.67 LSB (codes 0 -4.3, 256 +5.7, 512 -1.3, 768 +5.1, 1023 -3.5) | tt | CI run |
 | convert | <= 8 LSB | met at tt; missed: 366 (ss_hot), 82.4 (ss_cold), 24.7 LSB (ff_cold) | every corner | CI run |
 | zero | +-15 mV | met at tt: -8.4 mV; missed: -25.1 (ss_hot), +30.6 (ss_cold), -48.2 mV (ff_cold) | every corner | CI run |
-| zero_mismatch | +-15 mV | missed: -23.4 mV (sample 3); -23.4 to +0.8 mV over the 16 samples, four outside | tt | CI run |
+| zero_mismatch | +-15 mV | missed: -21.9 mV (sample 3); -21.9 to +1.9 mV over the 16 samples, four outside | tt | CI run |
 | dnl | <= 0.5 LSB | missed: 2.24 (tt), 984 (ss_hot), 93.5 (ss_cold), 1.50 LSB (ff_cold) | every corner | CI run |
-| dnl_mismatch | <= 0.5 LSB | missed: 1.21 to 5.02 LSB over the 8 samples | tt | CI run |
-| dnl_worst (project) | <= 0.5 LSB | missed: 9.01 LSB (127/128) at tt; as four pairs, 302 (ss_hot), 9.72 LSB (ff_cold) | tt; corners as four pairs | signoff sim, 1645ee3; CI run |
-| dnl_worst_upper (project) | <= 0.5 LSB | missed: 8.19 LSB (895/896) at tt; as four pairs, 451 (ss_hot), 9.91 LSB (ff_cold) | tt; corners as four pairs | signoff sim, 1645ee3; CI run |
+| dnl_mismatch | <= 0.5 LSB | missed: 0.92 to 4.35 LSB over the 8 samples | tt | CI run |
+| dnl_worst (project) | <= 0.5 LSB | missed: 9.01 (tt, 127/128), 302 (ss_hot), 79.9 (ss_cold), 9.72 LSB (ff_cold) | every corner | CI run |
+| dnl_worst_upper (project) | <= 0.5 LSB | missed: 8.19 (tt, 895/896), 141 (ss_hot), 119 (ss_cold), 11.8 LSB (ff_cold) | every corner | CI run |
 | settle | <= 0.5 LSB | missed: 6.90 (tt), 91.0 (ss_hot), 293 (ss_cold), 1.05 LSB (ff_cold) | every corner | CI run |
 | ledger_circulation (project) | <= 0.3 mV | missed: 0.41 (tt), 8.49 (ss_hot), 0.39 mV (ss_cold); met: 0.21 mV (ff_cold) | every corner | CI run |
 | ledger_digit (project) | <= 0.1 % | missed: 18.6 (tt), 157 (ss_hot), 21.0 (ss_cold), 3.5 % (ff_cold); radix error -0.19, +4.98, +0.57, -0.42 % | every corner | CI run |
 | droop | <= 0.5 LSB | met: 0.120 (tt), 0.132 (ss_hot, ss_cold), 0.166 LSB (ff_cold) | every corner, 110 C | CI run |
 | power | <= 10 mW | met: 7.35 mW | tt | CI run |
-| unit_skew | <= 0.1 % | missed: 3.00 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.27 % (ff_cold) | every corner | CI run |
-| unit_drawn | <= 0.1 % | schematic 2.12 (tt), 8.14 (ss_hot), 5.65 (ss_cold), 1.65 % (ff_cold); drawn core 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold), not measured at ff_cold (`signoff/ucg_core.toml`) | every corner | CI run; signoff run, e8a94c2 |
-| ab_balance (project) | <= 2 fF | met: 1.51 fF (a 118.17 fF, b 116.65 fF of extracted wiring) | extracted core | `signoff run signoff/ucg_core.toml`, 2ead8f9 |
+| unit_skew | <= 0.1 % | missed: 2.99 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.41 % (ff_cold) | every corner | CI run |
+| unit_drawn | <= 0.1 % | missed: schematic 2.11 (tt), 8.15 (ss_hot), 5.66 (ss_cold), 1.49 % (ff_cold); extracted core 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold), no value at ff_cold (`notes/unit-drawn-b-constant.md`) | every corner | CI run |
+| ab_balance (project) | <= 2 fF | met: 1.51 fF (a 118.17 fF, b 116.65 fF of extracted wiring) | extracted core | CI run |
 | pm_ota | >= 45 deg | met: 63.5-69.7 deg on copies of the switch networks; 42.5 deg at tt on the real blocks (`make stability-blocks`, `notes/stability-real-blocks.md`) | every corner | CI run |
 | pm_integrator | >= 45 deg | met: 70.9-73.5 deg (copies); 65.3 deg at tt on the real blocks | every corner | as above |
 | pm_buffer | >= 45 deg | met: 76.4-86.4 deg (copies); 68.6 deg at tt on the real blocks | every corner | as above |
 | startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
 | powerup (project) | <= 50 mV | met: 8.5 (tt), 12.1 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
 | drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run |
-| sequencer_cases (project) | 0 | met: 0 failures | | `make seq-cases`, 1645ee3 |
-| sequencer_reset | 0 | met: 0 unknown outputs over 21024 samples (RTL and its Yosys netlist) | | `make seq-reset`, 246a951 |
-| flow_violations, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | met: 0 violations, setup slack 28.03 ns, hold slack 0.178 ns (slow and fast, 5 % derate) | | `make seq-flow`, 246a951 |
+| sequencer_cases (project) | 0 | met: 0 failures | | CI run |
+| sequencer_reset | 0 | met: 0 unknown outputs over 21024 samples (RTL and its Yosys netlist) | | CI run |
+| flow_violations, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | met: 0 violations, setup slack 28.03 ns, hold slack 0.178 ns (slow and fast, 5 % derate) | | CI run |
 | inl | <= 1 LSB | missed: 3.16 LSB (endpoint, code 375; best-fit 2.92), model | tt | `make model CORNER=tt`, 5daa1b4 |
 | model_agreement | <= 0.5 LSB | missed: 29.2 LSB (code 1023) against the schematic's convert run, model (`notes/model-unit-gain.md`) | tt | `make model CORNER=tt CONVERT=build/convert_tt`, 5daa1b4 |
 | sequencer_bench | 0 | not built yet | | |
@@ -101,23 +102,28 @@ ss_hot the dump of Cy in C does not settle (`dac-dump-settling-ss.md`); an A-sid
 differ, mostly in what reaches Cy (`unit-receive-transfer.md`), which sets dnl_worst; and a word reads
 differently after a word than after a null (`dac-idle-memory.md`), which sets dnl and settle at tt.
 
-The CI run at 39509f7 gave SIGNOFF OPEN in 126 minutes (`time bash .ci/run`: 786 CPU-minutes). Every
-bench but the four-pair dnl_worst had run 95 minutes in; that dnl_worst started about 80 minutes in and
-set the end (its ss_cold run alone took about 50 minutes), which is why it now runs as two runs of two
-pairs. At 786 CPU-minutes the run cannot end much before 100 minutes on 8 cores, over the 90-minute aim. The wall minutes of each ngspice run, from its run folder (the
-run shared the machine with up to ten other simulations for its first 15 minutes, with about nine later):
+The CI run at cc7c2fd took 95 minutes (`time bash .ci/run`: 683 CPU-minutes), of which the sign-off run of
+`signoff/maecid.toml` took 94.7, over the 90-minute aim; `signoff/ucg_core.toml` ran beside it in 4 minutes.
+Its three planted faults were caught. The minutes of each run, from its run folder (one thread a run; for
+their first 20 minutes up to two other simulations shared the machine, so the early runs read a little
+long):
 
 | bench | frames a run | runs | minutes, summed | longest run, minutes |
 |---|---|---|---|---|
-| dnl | 7 | 12 | 299 | 37 |
-| zero | 2 | 20 | 151 | 12 |
-| convert | 6 | 4 | 88 | 31 |
-| settle | 5 | 4 | 78 | 27 |
-| ledger | 2 | 4 | 35 | 12 |
-| powerup | 2 | 4 | 17 | 8 |
-| power | 2 | 1 | 7 | 7 |
-| dnl_worst, dnl_worst_upper | 5 each | 4 each | not yet measured in a CI run (about 17 minutes each at tt) | |
-| unit, unit_skew, droop, startup, stability, drivers | | 4 each | under 2 each | under 1 |
+| dnl | 7 | 12 | 244 | 34 |
+| zero | 2 | 20 | 119 | 8 |
+| convert | 6 | 4 | 91 | 30 |
+| settle | 5 | 4 | 66 | 23 |
+| dnl_worst | 5 | 4 | 66 | 22 |
+| dnl_worst_upper | 5 | 4 | 59 | 20 |
+| powerup | 2 | 4 | 30 | 11 |
+| ledger | 2 | 4 | 23 | 8 |
+| power | 2 | 1 | 6 | 6 |
+| seq_flow | | 1 | 5 | 5 |
+| unit, unit_skew, droop, startup, stability, drivers, seq_reset, seq_cases | | 1 or 4 each | under 2 each | under 1 |
+
+A frame costs the same wherever it sits, and the ss_cold runs take about 1.5 times as long as the others,
+because each matrix factorisation there costs about six times as much (`notes/dac-simulation-time.md`).
 
 ## Running it
 
