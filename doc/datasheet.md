@@ -8,10 +8,10 @@ capacitor, and the hold subtracts the two, so that charge a frame adds whatever 
 **Noise.** Every charge error of the most significant digit reaches the output 256 times larger. The kT/C
 noise of the first circulations is estimated at about 10 LSB rms of frozen error per word, from hand
 analysis of the capacitor sizes. It is an estimate: ngspice transients are noiseless, and the .noise
-estimate of the real-number model is not built yet. The held value is converted again every 512 clocks,
+estimate of the real-number model is not carried yet. The held value is converted again every 512 clocks,
 so the error is redrawn at each refresh.
 
-**Status.** At the typical corner the conversion meets its accuracy row (3.8 LSB at codes 0, 256, 512,
+**Status.** At the typical corner the conversion meets its accuracy row (5.7 LSB at codes 0, 256, 512,
 768 and 1023) and the code-0 output is within its limit; at the other corners, with mismatch, and for
 dnl and settling it does not yet. The characteristics below say which rows are met and the README's
 results table names the run of each.
@@ -43,7 +43,7 @@ word is converted again 512 clocks after the last word; busy stays low through b
 
 ## Characteristics
 
-Schematic, with estimated wire loads, from the clean-clone `bash .ci/run` at 39509f7 (the README's results
+Schematic, with estimated wire loads, from the clean-clone `bash .ci/run` at cc7c2fd (the README's results
 table names each run).
 
 | parameter | condition | value |
@@ -54,7 +54,7 @@ table names each run).
 | vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.1 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
 | load to held output | idle | 2.8 us (28 clocks) |
-| code-0 output | tt, 27 C | 0.4916 V (target 0.5 V +- 15 mV); 16 mismatch samples -23.4 to +0.8 mV off, four outside; the other corners -48 to +31 mV off: not met |
+| code-0 output | tt, 27 C | 0.4916 V (target 0.5 V +- 15 mV); 16 mismatch samples -21.9 to +1.9 mV off, four outside; the other corners -48 to +31 mV off: not met |
 | largest error at codes 0, 256, 512, 768, 1023 | tt | 5.7 LSB (code 256; limit 8); 24.7 (ff_cold), 82 (ss_cold) and 366 LSB (ss_hot): not met |
 | dnl at 255/256, 511/512, 767/768 | tt | 2.24 LSB (limit 0.5): not met |
 | unit charge | tt, unit bench | 16.01-16.35 fC at vs = 7.50 mV (LSB x Cy = 15.64 fC; vs sets the whole conversion's gain) |
@@ -78,7 +78,7 @@ shares its track with its B-side image.
 | wiring imbalance, a against b | 1.51 fF (limit 2 fF, 0.05 % of 2 Cx) |
 | unit spread, extracted core | 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold); not measured at ff_cold |
 
-The unit spread was measured by `signoff run signoff/ucg_core.toml` at e8a94c2; the schematic core reads
+The unit spread and the wiring imbalance are from `signoff run signoff/ucg_core.toml` in the same CI run; the schematic core reads
 2.11 % at tt. At ff_cold the B-side units carry a constant charge larger than half a unit, and the
 unit bench's post script stops there (`notes/unit-drawn-b-constant.md`).
 
