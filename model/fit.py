@@ -47,6 +47,17 @@ class FitError(Exception):
     pass
 
 
+def finite(token, what):
+    """A printed number that must be finite."""
+    try:
+        value = float(token)
+    except ValueError:
+        raise FitError(f"{what} reads {token!r}, not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"{what} is {token}")
+    return value
+
+
 def read_figures(path, names):
     """The named figures from a log's "name = value" lines; each must be there once, finite."""
     path = Path(path)
@@ -58,12 +69,7 @@ def read_figures(path, names):
         if not match or match.group(1) not in names:
             continue
         name, token = match.groups()
-        try:
-            value = float(token)
-        except ValueError:
-            raise FitError(f"{path}: {name} reads {token!r}, not a number") from None
-        if not math.isfinite(value):
-            raise FitError(f"{path}: {name} is {token}")
+        value = finite(token, f"{path}: {name}")
         if name in found:
             raise FitError(f"{path}: {name} is printed twice")
         found[name] = value
@@ -175,12 +181,7 @@ def read_codes(text):
         match = VOUT_LINE.match(line.strip())
         if match:
             code = int(match.group(1))
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise FitError(f"code {code}: vout reads {match.group(2)!r}") from None
-            if not math.isfinite(value):
-                raise FitError(f"code {code}: vout is {value}")
+            value = finite(match.group(2), f"code {code}: vout")
             if code in levels:
                 raise FitError(f"code {code} is printed twice")
             levels[code] = value
