@@ -82,8 +82,8 @@ is on `signoff/pending`.
 | model_agreement | <= 0.5 LSB | missed: 29.2 LSB (code 1023) against the schematic's convert run, model (`notes/model-unit-gain.md`) | tt | `make model CORNER=tt CONVERT=build/convert_tt`, 5daa1b4 |
 | sequencer_bench | 0 | not built yet | | |
 
-One conversion of code 300 at tt (`make code CODE=300`) gave 1.0892 V against 1.0859 V (+1.66 LSB, 4.7
-minutes) on a clean clone at 5772b80; it has not been run since the changes below.
+One conversion of code 300 at tt (`make code CODE=300`) gave 1.0915 V against 1.0859 V (+2.83 LSB, 5.3
+minutes) at 14645ea, whose circuit is that of the CI run.
 
 The simulator's accuracy, each block at the range crossings, and every amplifier's loop on the real
 blocks are in `doc/accuracy.md`, `doc/crossings.md` and `notes/stability-real-blocks.md`.
