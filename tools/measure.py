@@ -394,9 +394,9 @@ def wiring_capacitance(path, nodes):
     A capacitor between two of the nodes counts on both. Every C line must read name, node, node,
     value; the netlist must end its subcircuit, and each node must carry some capacitance.
     """
-    text = Path(path).read_text(errors="replace") if Path(path).exists() else None
-    if text is None:
+    if not Path(path).is_file():
         raise MeasureError(f"{path}: no such netlist")
+    text = Path(path).read_text(errors="replace")
     totals = {node: 0.0 for node in nodes}
     found = {node: 0 for node in nodes}
     ended = False
