@@ -48,8 +48,9 @@ which rows are met.
 Every DAC figure is the schematic's, with estimated wire loads; the drawn core is judged alone on its
 extraction (`signoff/ucg_core.toml`), and inl and model_agreement are the model's. "CI run" is `bash .ci/run`
 on a clean clone with an empty HOME (`signoff run` on `signoff/maecid.toml` and `signoff/ucg_core.toml`,
-reltol 1e-3, see `doc/accuracy.md`) at commit cc7c2fd, verdict SIGNOFF OPEN for both. Every row that misses
-is on `signoff/pending`.
+reltol 1e-3 and, in the DAC benches, a largest time step of 2 ns; see `doc/accuracy.md`, which varies reltol
+only: convergence in the time step has not been shown) at commit cc7c2fd, verdict SIGNOFF OPEN for both. Every
+row that misses is on `signoff/pending`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
@@ -64,14 +65,14 @@ is on `signoff/pending`.
 | settle | <= 0.5 LSB | missed: 6.90 (tt), 91.0 (ss_hot), 293 (ss_cold), 1.05 LSB (ff_cold) | every corner | CI run |
 | ledger_circulation (project) | <= 0.3 mV | missed: 0.41 (tt), 8.49 (ss_hot), 0.39 mV (ss_cold); met: 0.21 mV (ff_cold) | every corner | CI run |
 | ledger_digit (project) | <= 0.1 % | missed: 18.6 (tt), 157 (ss_hot), 21.0 (ss_cold), 3.5 % (ff_cold); radix error -0.19, +4.98, +0.57, -0.42 % | every corner | CI run |
-| droop | <= 0.5 LSB | met: 0.120 (tt), 0.132 (ss_hot, ss_cold), 0.166 LSB (ff_cold) | every corner, 110 C | CI run |
+| droop | <= 0.5 LSB | met only with the clock stopped: 0.120 (tt), 0.132 (ss_hot, ss_cold), 0.166 LSB (ff_cold), the hold alone; missed with the clock running, because each refresh replaces the held null and then the held word (`signoff/pending`, refresh-averaging) | every corner, 110 C | CI run |
 | power | <= 10 mW | met: 7.35 mW | tt | CI run |
 | unit_skew | <= 0.1 % | missed: 2.99 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.41 % (ff_cold) | every corner | CI run |
 | unit_drawn | <= 0.1 % | missed: schematic 2.11 (tt), 8.15 (ss_hot), 5.66 (ss_cold), 1.49 % (ff_cold); extracted core 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold), no value at ff_cold (`notes/unit-drawn-b-constant.md`) | every corner | CI run |
 | ab_balance (project) | <= 2 fF | met: 1.51 fF (a 118.17 fF, b 116.65 fF of extracted wiring) | extracted core | CI run |
-| pm_ota | >= 45 deg | met: 63.5-69.7 deg on copies of the switch networks; 42.5 deg at tt on the real blocks (`make stability-blocks`, `notes/stability-real-blocks.md`) | every corner | CI run |
-| pm_integrator | >= 45 deg | met: 70.9-73.5 deg (copies); 65.3 deg at tt on the real blocks | every corner | as above |
-| pm_buffer | >= 45 deg | met: 76.4-86.4 deg (copies); 68.6 deg at tt on the real blocks | every corner | as above |
+| pm_ota | >= 45 deg | met only on copies of the switch networks: 63.5-69.7 deg; missed on the real blocks at tt: 42.5 deg (OTA2 in H; `make stability-blocks`, `notes/stability-real-blocks.md`); the other corners have not been run on the real blocks (the one ss_hot attempt stopped at the bench's operating-point check) | every corner | CI run |
+| pm_integrator | >= 45 deg | met on the copies: 70.9-73.5 deg; met on the real blocks at tt: 65.3 deg; the other corners have not been run on the real blocks, as pm_ota | every corner | as above |
+| pm_buffer | >= 45 deg | met on the copies: 76.4-86.4 deg; met on the real blocks at tt: 68.6 deg; the other corners have not been run on the real blocks, as pm_ota | every corner | as above |
 | startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
 | powerup (project) | <= 50 mV | met: 8.5 (tt), 12.1 (ss_hot), 8.2 (ss_cold), 10.5 mV (ff_cold) | every corner | CI run |
 | drivers_blank (project) | >= 5 ns | met: 5.78-13.3 ns; 6.5-11.8 ns at the crossings (`doc/crossings.md`) | every corner | CI run |
@@ -85,7 +86,7 @@ is on `signoff/pending`.
 One conversion of code 300 at tt (`make code CODE=300`) gave 1.0915 V against 1.0859 V (+2.83 LSB, 5.3
 minutes) at 14645ea, whose circuit is that of the CI run.
 
-The simulator's accuracy, each block at the range crossings, and every amplifier's loop on the real
+The simulator's accuracy in reltol, each block at the range crossings, and every amplifier's loop on the real
 blocks are in `doc/accuracy.md`, `doc/crossings.md` and `notes/stability-real-blocks.md`.
 
 What the conversion was missing, and what was done (each in `notes/`). At tt: a unit digit's receiver

@@ -4,6 +4,8 @@
 
 Each figure is from `signoff sim sweeps/accuracy.toml BENCH --corner tt --samples 0 -D reltol=R` at commit 9b68ad4 (schematic, chgtol 1e-17, method gear), 4 runs at a time on one thread each. CPU minutes are each run's own.
 
+The DAC benches run with a largest time step of 2 ns (their `tran` print step, which ngspice takes as the step limit), and this study varies reltol only: convergence in the time step has not been shown.
+
 | bench | figure | reltol 1e-3 | reltol 1e-4 | reltol 3e-5 |
 |---|---|---|---|---|
 | dnl | dnl_255_256_lsb | 0.0056 | -0.1403 | -0.0902 |

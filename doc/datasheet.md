@@ -20,10 +20,10 @@ results table names the run of each.
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| vref | in | analog | reference, 2.000 V; draws about 0.19 mA |
+| vref | in | analog | reference, 2.000 V; draws about 0.25 mA, by the ladder's resistances at the kit's typical sheet resistance: the summing string (10.8 kohm) 0.18 mA, the generator string (40 kohm) 0.05 mA and the hold buffer's divider (106 kohm) 0.02 mA; 10 uA more while the preset is in use |
 | vout | out | analog | held output, 0.5-2.5 V, into 10 pF in parallel with 1 Mohm |
 | clk | in | 1.2 V | 10 MHz clock; a phase is one clock |
-| rst_n | in | 1.2 V | asynchronous reset, active low |
+| rst_n | in | 1.2 V | asynchronous reset, active low; low at power-up until both supplies are in range (Operation) |
 | load | in | 1.2 V | takes code at the rising clock edge |
 | code9..code0 | in | 1.2 V | code, binary |
 | busy | out | 1.2 V | high while a loaded code has not reached vout |
@@ -33,7 +33,8 @@ results table names the run of each.
 
 ## Operation
 
-After reset the sequencer waits 16 clocks for the bias, keeps C1..C4 in their rest connection for 4
+rst_n must stay low until vdd and vddl are within their ranges, because the supply monitor watches vddl
+only. After reset the sequencer waits 16 clocks for the bias, keeps C1..C4 in their rest connection for 4
 clocks, converts a null word and then code 0 (or the code of a load seen meanwhile). Until that first word
 is held, vout is preset to VREF/4 (0.5 V) by resistors around the hold buffer, and the same preset holds
 whenever vddl is below about 0.8 V, which also resets the sequencer. A load when idle is held about 28
@@ -49,7 +50,7 @@ table names each run).
 | parameter | condition | value |
 |---|---|---|
 | supply power | 3.3 V and 1.2 V, 27 C, converting code 1023 | 7.35 mW |
-| held-output drift | 100 us, 110 C, refresh held off | 0.120-0.166 LSB |
+| held-output drift | 100 us, 110 C, clock stopped (the hold alone) | 0.120-0.166 LSB; with the clock running not met, because each refresh replaces the held null and then the held word |
 | bias start-up | after a 100 ns supply ramp reaches 90 % | 0.17-0.40 us |
 | vout while vddl is low, in reset and in the bias wait | vdd up first | 0.5 V within 8.2-12.1 mV |
 | break-before-make window | every corner | 5.8-13.3 ns |
