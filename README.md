@@ -70,7 +70,7 @@ row that misses is on `signoff/pending`.
 | unit_skew | <= 0.1 % | missed: 2.99 (tt), 14.1 (ss_hot), 8.53 (ss_cold), 1.41 % (ff_cold) | every corner | CI run |
 | unit_drawn | <= 0.1 % | missed: schematic 2.11 (tt), 8.15 (ss_hot), 5.66 (ss_cold), 1.49 % (ff_cold); extracted core 1.44 (tt), 5.33 (ss_hot), 3.48 % (ss_cold), no value at ff_cold (`notes/unit-drawn-b-constant.md`) | every corner | CI run |
 | ab_balance (project) | <= 2 fF | met: 1.51 fF (a 118.17 fF, b 116.65 fF of extracted wiring) | extracted core | CI run |
-| pm_ota | >= 45 deg | met only on copies of the switch networks: 63.5-69.7 deg; missed on the real blocks at tt: 42.5 deg (OTA2 in H; `make stability-blocks`, `notes/stability-real-blocks.md`); the other corners have not been run on the real blocks (the one ss_hot attempt stopped at the bench's operating-point check) | every corner | CI run |
+| pm_ota | >= 45 deg | met only on copies of the switch networks: 63.5-69.7 deg; missed on the real blocks at tt: 42.5 deg (OTA2 in H; `make stability-blocks`, `notes/stability-real-blocks.md`); the other corners have not been run on the real blocks (ss_hot was started and stopped at the bench's operating-point check; ss_cold and ff_cold were not started) | every corner | CI run |
 | pm_integrator | >= 45 deg | met on the copies: 70.9-73.5 deg; met on the real blocks at tt: 65.3 deg; the other corners have not been run on the real blocks, as pm_ota | every corner | as above |
 | pm_buffer | >= 45 deg | met on the copies: 76.4-86.4 deg; met on the real blocks at tt: 68.6 deg; the other corners have not been run on the real blocks, as pm_ota | every corner | as above |
 | startup_slow, startup_fast | <= 20 us | met: 0 us, 0.17-0.40 us | every corner | CI run |
