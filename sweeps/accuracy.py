@@ -40,20 +40,21 @@ def run_all(jobs):
 def step_limit():
     """The benches' largest time step: the print step of each deck's tran line, which ngspice takes as its
     step limit when the line names none and the run is over 50 print steps long. The decks must agree."""
+    scale = {"p": (1e-12, "ps"), "n": (1e-9, "ns"), "u": (1e-6, "us")}
     steps = set()
     for bench in BENCHES:
-        lines = [line.split() for line in Path(f"benches/{bench}.sp").read_text().splitlines()]
-        tran = [words for words in lines if words and words[0].lower() in ("tran", ".tran")]
-        if len(tran) != 1 or len(tran[0]) != 3:
-            sys.exit(f"benches/{bench}.sp: expected one 'tran STEP STOP' line, found {tran}")
-        steps.add(tran[0][1].lower())
+        lines = [line.lower().split() for line in Path(f"benches/{bench}.sp").read_text().splitlines()]
+        tran = [words[1:] for words in lines if words and words[0] in ("tran", ".tran")]
+        if len(tran) != 1 or len(tran[0]) != 2 or any(word[-1:] not in scale for word in tran[0]):
+            sys.exit(f"benches/{bench}.sp: expected one 'tran STEP STOP' line in ps, ns or us, found {tran}")
+        step, stop = (float(word[:-1]) * scale[word[-1]][0] for word in tran[0])
+        if stop < 50 * step:
+            sys.exit(f"benches/{bench}.sp: under 50 print steps long, so the step limit is not the print step")
+        steps.add(tran[0][0])
     if len(steps) != 1:
         sys.exit(f"the benches' tran print steps differ: {sorted(steps)}")
     step = steps.pop()
-    units = {"n": "ns", "p": "ps", "u": "us"}
-    if step[-1:] not in units:
-        sys.exit(f"the benches' tran print step {step} is not in ns, ps or us")
-    return f"{step[:-1]} {units[step[-1]]}"
+    return f"{step[:-1]} {scale[step[-1]][1]}"
 
 
 def in_lsb(bench, name, value):

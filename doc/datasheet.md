@@ -20,7 +20,7 @@ results table names the run of each.
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| vref | in | analog | reference, 2.000 V; draws about 0.25 mA, by the ladder's resistances at the kit's typical sheet resistance: the summing string (10.8 kohm) 0.18 mA, the generator string (40 kohm) 0.05 mA and the hold buffer's divider (106 kohm) 0.02 mA; 10 uA more while the preset is in use |
+| vref | in | analog | reference, 2.000 V; draws about 0.25 mA, by the ladder's resistances with their end contacts at the kit's typical sheet resistance: the summing string (10.8 kohm) 0.18 mA, the generator string (40 kohm) 0.05 mA and the hold buffer's divider (106 kohm) 0.02 mA; 10 uA more while the preset is in use |
 | vout | out | analog | held output, 0.5-2.5 V, into 10 pF in parallel with 1 Mohm |
 | clk | in | 1.2 V | 10 MHz clock; a phase is one clock |
 | rst_n | in | 1.2 V | asynchronous reset, active low; low at power-up until both supplies are in range (Operation) |
